@@ -1,0 +1,1 @@
+"""Sampled-output measurements of the whisper-tap channel benches."""

@@ -1,0 +1,133 @@
+"""Figures of the channel benches, from the records that their decks write.
+
+Each record is an ngspice wrdata file of the vectors in COLUMNS: the bench's stimulus before its
+1 kohm source resistor, the vref and vout pins, valid, the sampling line (the x(n) coefficient
+cap's early line, whose falling edge is the sampling instant) and the bench's segment marker.
+"""
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import spectrum
+from .waves import RecordError, at, crossings, load
+
+COLUMNS = ["stimulus", "vref", "vout", "valid", "sample", "segment"]
+TICK = 1 / 32e6
+TAPS = 8
+
+
+class Run:
+    """The input samples and the output reads of one channel run."""
+
+    def __init__(self, path):
+        waves = load(path, COLUMNS)
+        time = waves["time"]
+        logic_high = waves["sample"].max()
+        if logic_high < 0.5:
+            raise RecordError(f"{path}: the sampling line never rises")
+        self.instants = crossings(time, waves["sample"], logic_high / 2, rising=False)
+        self.inputs = at(time, waves["stimulus"], self.instants)
+        self.segments = np.rint(at(time, waves["segment"], self.instants)).astype(int)
+        ends = crossings(time, waves["valid"], waves["valid"].max() / 2, rising=False)
+        if waves["valid"].max() < 0.5 or ends.size == 0:
+            raise RecordError(f"{path}: valid never falls")
+        self.reads = ends - TICK
+        self.outputs = at(time, waves["vout"], self.reads)
+        self.vref = at(time, waves["vref"], self.reads)
+        # the newest tap of each read is the last sample taken half a tick or more before it
+        self.newest = np.searchsorted(self.instants, self.reads - TICK / 2) - 1
+
+    def record(self, segment, count):
+        """The last `count` reads whose eight taps all lie in the segment, with their inputs."""
+        chosen = [index for index, newest in enumerate(self.newest)
+                  if newest >= TAPS - 1 and np.all(self.segments[newest - TAPS + 1:newest + 1] == segment)]
+        if len(chosen) < count:
+            raise RecordError(f"segment {segment} has {len(chosen)} settled reads, {count} needed")
+        chosen = chosen[-count:]
+        first = self.newest[chosen[0]]
+        inputs = self.inputs[first:first + count]
+        if inputs.size < count or np.any(self.segments[first:first + count] != segment):
+            raise RecordError(f"segment {segment} has too few input samples")
+        return inputs, self.outputs[chosen], self.vref[chosen]
+
+
+def level_gain(run, first=1, second=2, count=2):
+    x1, y1, _ = run.record(first, count)
+    x2, y2, _ = run.record(second, count)
+    return spectrum.dc_gain((x1.mean(), x2.mean()), (y1.mean(), y2.mean()))
+
+
+def function(args):
+    for path in args.waves:
+        run = Run(path)
+        inputs, outputs, vref = run.record(1, 16)
+        gain = (outputs.mean() - vref.mean()) / (inputs.mean() - vref.mean())
+        print(f"dc_gain_db = {spectrum.db(gain):.4f}")
+        print(f"ripple_rejection_db = {spectrum.worst_rejection_db(gain, inputs, outputs, [2, 6]):.3f}")
+
+
+def dc_gain(args):
+    for path in args.waves:
+        print(f"gain_db = {spectrum.db(level_gain(Run(path))):.4f}")
+
+
+def rejection(args):
+    for path in args.waves:
+        run = Run(path)
+        gain = level_gain(run)
+        tones = [run.record(segment, args.length) for segment in (3, 4) if segment in run.segments]
+        input_amplitudes = [spectrum.amplitude(tone[0], args.cycles) for tone in tones]
+        output_amplitudes = [spectrum.amplitude(tone[1], args.cycles) for tone in tones]
+        if len(tones) == 2:
+            input_amplitude = spectrum.quadrature_amplitude(*input_amplitudes)
+            output_amplitude = spectrum.quadrature_amplitude(*output_amplitudes)
+        elif len(tones) == 1 and 2 * args.cycles != args.length:
+            input_amplitude, output_amplitude = input_amplitudes[0], output_amplitudes[0]
+        else:
+            raise RecordError(f"{path}: {len(tones)} tone segments for {args.cycles} cycles in {args.length}")
+        if abs(input_amplitude - args.amplitude) > 0.02 * args.amplitude:
+            raise RecordError(f"{path}: sampled input amplitude {input_amplitude:.4f} V, "
+                              f"expected {args.amplitude} V")
+        print(f"gain_db = {spectrum.db(gain):.4f}")
+        print(f"input_amplitude_v = {input_amplitude:.5f}")
+        print(f"rejection_db = {spectrum.rejection_db(gain, input_amplitude, output_amplitude):.3f}")
+
+
+def thd(args):
+    for path in args.waves:
+        _, outputs, _ = Run(path).record(1, args.length)
+        print(f"thd_dbc = {spectrum.thd_dbc(outputs, args.cycles):.3f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    commands = parser.add_subparsers(dest="command", required=True)
+    for name, handler in [("function", function), ("dc_gain", dc_gain),
+                          ("rejection", rejection), ("thd", thd)]:
+        command = commands.add_parser(name)
+        command.add_argument("waves", nargs="+", help="wrdata records, relative to $SIGNOFF_DIR")
+        command.set_defaults(handler=handler)
+        if name == "rejection":
+            command.add_argument("--cycles", type=int, required=True, help="tone cycles in the record")
+            command.add_argument("--length", type=int, default=16)
+            command.add_argument("--amplitude", type=float, required=True, help="tone peak, volts")
+        if name == "thd":
+            command.add_argument("--cycles", type=int, default=1)
+            command.add_argument("--length", type=int, default=64)
+    args = parser.parse_args(argv)
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    args.waves = [folder / path for path in args.waves]
+    try:
+        args.handler(args)
+    except RecordError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,121 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import post, spectrum
+from measure.waves import RecordError, crossings
+
+CASES = Path(__file__).resolve().parent / "cases"
+sys.path.insert(0, str(CASES))
+import make_records  # noqa: E402
+
+
+@pytest.fixture(scope="session")
+def records(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("records")
+    make_records.write_all(folder)
+    return folder
+
+
+def figures(capsys, argv):
+    assert post.main(argv) == 0
+    out = capsys.readouterr().out
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in out.splitlines()}
+
+
+def test_sine_of_known_amplitude():
+    samples = np.loadtxt(CASES / "sine_fs8_0v25.txt")
+    assert spectrum.amplitude(samples, 2) == pytest.approx(0.25, abs=1e-9)
+    assert spectrum.amplitude(samples, 3) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_nyquist_bin_is_not_halved():
+    samples = 1.65 + 0.4 * (-1.0) ** np.arange(16)
+    assert spectrum.amplitude(samples, 8) == pytest.approx(0.4, rel=1e-9)
+
+
+def test_notch_of_known_depth(records, capsys):
+    result = figures(capsys, ["rejection", str(records / "notch_fs8.txt"), "--cycles", "2", "--amplitude", "0.5"])
+    assert result["rejection_db"] == pytest.approx(46.0, abs=0.01)
+    assert result["gain_db"] == pytest.approx(20 * math.log10(0.98), abs=1e-3)
+    assert result["input_amplitude_v"] == pytest.approx(0.5, rel=1e-4)
+
+
+def test_nyquist_takes_the_worst_phase(records, capsys):
+    result = figures(capsys, ["rejection", str(records / "nyquist_two_phase.txt"), "--cycles", "8", "--amplitude", "0.5"])
+    worst = -10 * math.log10(10 ** (-43 / 10) + 10 ** (-50 / 10))
+    assert result["rejection_db"] == pytest.approx(worst, abs=0.01)
+
+
+def test_nyquist_at_zero_crossings_fails(records):
+    assert post.main(["rejection", str(records / "nyquist_zero_phase.txt"), "--cycles", "8", "--amplitude", "0.5"]) == 1
+
+
+def test_nyquist_needs_two_phases(records):
+    assert post.main(["rejection", str(records / "notch_fs8.txt"), "--cycles", "8", "--amplitude", "0.5"]) == 1
+
+
+def test_swapped_tone_fails(records):
+    assert post.main(["rejection", str(records / "swapped_tone.txt"), "--cycles", "2", "--amplitude", "0.5"]) == 1
+
+
+@pytest.mark.parametrize("name", ["ripple_low_first.txt", "ripple_low_second.txt"])
+def test_worst_of_unequal_tones(records, capsys, name):
+    result = figures(capsys, ["function", str(records / name)])
+    assert result["ripple_rejection_db"] == pytest.approx(41.0, abs=0.01)
+    assert result["dc_gain_db"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_worst_rejection_in_both_orders():
+    n = np.arange(16)
+    inputs = np.sin(2 * np.pi * 2 * n / 16) + np.sin(2 * np.pi * 6 * n / 16)
+    low, high = 10 ** (-40 / 20), 10 ** (-52 / 20)
+    first = low * np.sin(2 * np.pi * 2 * n / 16) + high * np.sin(2 * np.pi * 6 * n / 16)
+    second = high * np.sin(2 * np.pi * 2 * n / 16) + low * np.sin(2 * np.pi * 6 * n / 16)
+    for outputs in (first, second):
+        for bins in ([2, 6], [6, 2]):
+            assert spectrum.worst_rejection_db(1.0, inputs, outputs, bins) == pytest.approx(40.0, abs=1e-6)
+
+
+def test_thd(records, capsys):
+    clean = figures(capsys, ["thd", str(records / "thd_sine.txt")])
+    assert clean["thd_dbc"] < -150
+    distorted = figures(capsys, ["thd", str(records / "thd_distorted.txt")])
+    fundamental = math.sin(8 * math.pi / 64) / (8 * math.sin(math.pi / 64))
+    expected = 10 * math.log10(10 ** (-6.2) + 10 ** (-6.6)) - 20 * math.log10(fundamental)
+    assert distorted["thd_dbc"] == pytest.approx(expected, abs=0.01)
+
+
+def test_inverting_channel_fails(records):
+    assert post.main(["dc_gain", str(records / "inverted.txt")]) == 1
+
+
+def test_dc_gain(records, capsys):
+    assert figures(capsys, ["dc_gain", str(records / "notch_fs8.txt")])["gain_db"] == pytest.approx(
+        20 * math.log10(0.98), abs=1e-4)
+
+
+@pytest.mark.parametrize("name", ["truncated.txt", "garbled.txt", "absent.txt"])
+def test_broken_record_fails(records, name):
+    assert post.main(["dc_gain", str(records / name)]) == 1
+
+
+def test_reads_sit_one_tick_before_valid_falls(records):
+    run = post.Run(records / "notch_fs8.txt")
+    assert np.all(np.abs(run.outputs - 1.95) > 1e-6)
+    assert np.allclose(np.diff(run.reads), 8 / 32e6)
+
+
+def test_falling_and_rising_edges_differ():
+    time = np.arange(8.0)
+    signal = np.array([0, 0, 1, 1, 1, 0, 0, 1.0])
+    assert np.allclose(crossings(time, signal, 0.5, rising=False), [4.5])
+    assert np.allclose(crossings(time, signal, 0.5, rising=True), [1.5, 6.5])
+
+
+def test_empty_record_fails():
+    with pytest.raises(RecordError):
+        spectrum.amplitude([1.0, 2.0], 1)
