@@ -3,17 +3,17 @@
 * PHASE GENERATOR
 xphasegen clk mode rst_n valid
 + d_e_i1 d_e_i2 d_e_i3 d_e_i4 d_e_w1 d_e_w2 d_e_w3 d_e_w4 d_e_r1 d_e_r2 d_e_r3 d_e_r4 d_e_fb
-+ d_o_i1 d_o_i2 d_o_i3 d_o_i4 d_o_w1 d_o_w2 d_o_w3 d_o_w4 d_o_r1 d_o_r2 d_o_r3 d_o_r4 d_o_fb
-+ d_c0_e d_c0_l d_c0_d d_c1_e d_c1_l d_c1_d d_c2_e d_c2_l d_c2_d d_c3_e d_c3_l d_c3_d d_c4_e
-+ d_c4_l d_c4_d d_c5_e d_c5_l d_c5_d d_c6_e d_c6_l d_c6_d d_c7_e d_c7_l d_c7_d d_c8_e d_c8_l
-+ d_c8_d d_c9_e d_c9_l d_c9_d d_c10_e d_c10_l d_c10_d d_c11_e d_c11_l d_c11_d d_c12_e d_c12_l
-+ d_c12_d d_c13_e d_c13_l d_c13_d d_c14_e d_c14_l d_c14_d d_c15_e d_c15_l d_c15_d d_c16_e d_c16_l
-+ d_c16_d d_c17_e d_c17_l d_c17_d d_c18_e d_c18_l d_c18_d d_c19_e d_c19_l d_c19_d d_ua d_ra d_ub
++ d_o_i1 d_o_i2 d_o_i3 d_o_i4 d_o_fb d_c0_e d_c0_l d_c0_d d_c1_e d_c1_l d_c1_d d_c2_e d_c2_l
++ d_c2_d d_c3_e d_c3_l d_c3_d d_c4_e d_c4_l d_c4_d d_c5_e d_c5_l d_c5_d d_c6_e d_c7_e d_c8_e
++ d_c9_e d_c10_e d_c11_e d_c12_e d_c13_e d_c14_e d_c15_e d_c16_e d_c17_e d_c18_e d_ua d_ra d_ub
 + d_rb d_sr d_fast
 + vddd vss wt_phasegen
 xpgood vddd pgood vdd vss wt_pgood
 
 * LEVEL SHIFTERS
+* Lines with the same waveform share a shifter, named by the first switch it drives: E write k
+* with O read k and the late gate of CC 5+k, E read k with O write k-1 and three CC gates, and
+* the CC gates that the rotation aligns.
 xls_e_i1 d_e_i1 pgood e_i1 e_i1b vddd vdd vss wt_lvlshift
 xls_e_i2 d_e_i2 pgood e_i2 e_i2b vddd vdd vss wt_lvlshift
 xls_e_i3 d_e_i3 pgood e_i3 e_i3b vddd vdd vss wt_lvlshift
@@ -31,14 +31,6 @@ xls_o_i1 d_o_i1 pgood o_i1 o_i1b vddd vdd vss wt_lvlshift
 xls_o_i2 d_o_i2 pgood o_i2 o_i2b vddd vdd vss wt_lvlshift
 xls_o_i3 d_o_i3 pgood o_i3 o_i3b vddd vdd vss wt_lvlshift
 xls_o_i4 d_o_i4 pgood o_i4 o_i4b vddd vdd vss wt_lvlshift
-xls_o_w1 d_o_w1 pgood o_w1 o_w1b vddd vdd vss wt_lvlshift
-xls_o_w2 d_o_w2 pgood o_w2 o_w2b vddd vdd vss wt_lvlshift
-xls_o_w3 d_o_w3 pgood o_w3 o_w3b vddd vdd vss wt_lvlshift
-xls_o_w4 d_o_w4 pgood o_w4 o_w4b vddd vdd vss wt_lvlshift
-xls_o_r1 d_o_r1 pgood o_r1 o_r1b vddd vdd vss wt_lvlshift
-xls_o_r2 d_o_r2 pgood o_r2 o_r2b vddd vdd vss wt_lvlshift
-xls_o_r3 d_o_r3 pgood o_r3 o_r3b vddd vdd vss wt_lvlshift
-xls_o_r4 d_o_r4 pgood o_r4 o_r4b vddd vdd vss wt_lvlshift
 xls_o_fb d_o_fb pgood o_fb o_fbb vddd vdd vss wt_lvlshift
 xls_c0_e d_c0_e pgood c0_e c0_eb vddd vdd vss wt_lvlshift
 xls_c0_l d_c0_l pgood c0_l c0_lb vddd vdd vss wt_lvlshift
@@ -59,47 +51,18 @@ xls_c5_e d_c5_e pgood c5_e c5_eb vddd vdd vss wt_lvlshift
 xls_c5_l d_c5_l pgood c5_l c5_lb vddd vdd vss wt_lvlshift
 xls_c5_d d_c5_d pgood c5_d c5_db vddd vdd vss wt_lvlshift
 xls_c6_e d_c6_e pgood c6_e c6_eb vddd vdd vss wt_lvlshift
-xls_c6_l d_c6_l pgood c6_l c6_lb vddd vdd vss wt_lvlshift
-xls_c6_d d_c6_d pgood c6_d c6_db vddd vdd vss wt_lvlshift
 xls_c7_e d_c7_e pgood c7_e c7_eb vddd vdd vss wt_lvlshift
-xls_c7_l d_c7_l pgood c7_l c7_lb vddd vdd vss wt_lvlshift
-xls_c7_d d_c7_d pgood c7_d c7_db vddd vdd vss wt_lvlshift
 xls_c8_e d_c8_e pgood c8_e c8_eb vddd vdd vss wt_lvlshift
-xls_c8_l d_c8_l pgood c8_l c8_lb vddd vdd vss wt_lvlshift
-xls_c8_d d_c8_d pgood c8_d c8_db vddd vdd vss wt_lvlshift
 xls_c9_e d_c9_e pgood c9_e c9_eb vddd vdd vss wt_lvlshift
-xls_c9_l d_c9_l pgood c9_l c9_lb vddd vdd vss wt_lvlshift
-xls_c9_d d_c9_d pgood c9_d c9_db vddd vdd vss wt_lvlshift
 xls_c10_e d_c10_e pgood c10_e c10_eb vddd vdd vss wt_lvlshift
-xls_c10_l d_c10_l pgood c10_l c10_lb vddd vdd vss wt_lvlshift
-xls_c10_d d_c10_d pgood c10_d c10_db vddd vdd vss wt_lvlshift
 xls_c11_e d_c11_e pgood c11_e c11_eb vddd vdd vss wt_lvlshift
-xls_c11_l d_c11_l pgood c11_l c11_lb vddd vdd vss wt_lvlshift
-xls_c11_d d_c11_d pgood c11_d c11_db vddd vdd vss wt_lvlshift
 xls_c12_e d_c12_e pgood c12_e c12_eb vddd vdd vss wt_lvlshift
-xls_c12_l d_c12_l pgood c12_l c12_lb vddd vdd vss wt_lvlshift
-xls_c12_d d_c12_d pgood c12_d c12_db vddd vdd vss wt_lvlshift
 xls_c13_e d_c13_e pgood c13_e c13_eb vddd vdd vss wt_lvlshift
-xls_c13_l d_c13_l pgood c13_l c13_lb vddd vdd vss wt_lvlshift
-xls_c13_d d_c13_d pgood c13_d c13_db vddd vdd vss wt_lvlshift
 xls_c14_e d_c14_e pgood c14_e c14_eb vddd vdd vss wt_lvlshift
-xls_c14_l d_c14_l pgood c14_l c14_lb vddd vdd vss wt_lvlshift
-xls_c14_d d_c14_d pgood c14_d c14_db vddd vdd vss wt_lvlshift
 xls_c15_e d_c15_e pgood c15_e c15_eb vddd vdd vss wt_lvlshift
-xls_c15_l d_c15_l pgood c15_l c15_lb vddd vdd vss wt_lvlshift
-xls_c15_d d_c15_d pgood c15_d c15_db vddd vdd vss wt_lvlshift
 xls_c16_e d_c16_e pgood c16_e c16_eb vddd vdd vss wt_lvlshift
-xls_c16_l d_c16_l pgood c16_l c16_lb vddd vdd vss wt_lvlshift
-xls_c16_d d_c16_d pgood c16_d c16_db vddd vdd vss wt_lvlshift
 xls_c17_e d_c17_e pgood c17_e c17_eb vddd vdd vss wt_lvlshift
-xls_c17_l d_c17_l pgood c17_l c17_lb vddd vdd vss wt_lvlshift
-xls_c17_d d_c17_d pgood c17_d c17_db vddd vdd vss wt_lvlshift
 xls_c18_e d_c18_e pgood c18_e c18_eb vddd vdd vss wt_lvlshift
-xls_c18_l d_c18_l pgood c18_l c18_lb vddd vdd vss wt_lvlshift
-xls_c18_d d_c18_d pgood c18_d c18_db vddd vdd vss wt_lvlshift
-xls_c19_e d_c19_e pgood c19_e c19_eb vddd vdd vss wt_lvlshift
-xls_c19_l d_c19_l pgood c19_l c19_lb vddd vdd vss wt_lvlshift
-xls_c19_d d_c19_d pgood c19_d c19_db vddd vdd vss wt_lvlshift
 xls_ua d_ua pgood ua uab vddd vdd vss wt_lvlshift
 xls_ra d_ra pgood ra rab vddd vdd vss wt_lvlshift
 xls_ub d_ub pgood ub ubb vddd vdd vss wt_lvlshift
@@ -117,8 +80,8 @@ xeven vin even vg_even
 + vdd vss wt_delay_bank
 xamp_even vref vg_even even ib_even vdd vss wt_amp
 xodd even odd vg_odd
-+ o_i1 o_i1b o_i2 o_i2b o_i3 o_i3b o_i4 o_i4b o_w1 o_w1b o_w2 o_w2b o_w3 o_w3b o_w4 o_w4b o_r1
-+ o_r1b o_r2 o_r2b o_r3 o_r3b o_r4 o_r4b o_fb o_fbb
++ o_i1 o_i1b o_i2 o_i2b o_i3 o_i3b o_i4 o_i4b e_r2 e_r2b e_r3 e_r3b e_r4 e_r4b e_r1 e_r1b e_w1
++ e_w1b e_w2 e_w2b e_w3 e_w3b e_w4 e_w4b o_fb o_fbb
 + vdd vss wt_delay_bank
 xamp_odd vref vg_odd odd ib_odd vdd vss wt_amp
 
@@ -126,13 +89,12 @@ xamp_odd vref vg_odd odd ib_odd vdd vss wt_amp
 xsum vin even odd vref vout ib_sum vdd vss
 + c0_e c0_eb c0_l c0_lb c0_d c0_db c1_e c1_eb c1_l c1_lb c1_d c1_db c2_e c2_eb c2_l c2_lb c2_d
 + c2_db c3_e c3_eb c3_l c3_lb c3_d c3_db c4_e c4_eb c4_l c4_lb c4_d c4_db c5_e c5_eb c5_l c5_lb
-+ c5_d c5_db c6_e c6_eb c6_l c6_lb c6_d c6_db c7_e c7_eb c7_l c7_lb c7_d c7_db c8_e c8_eb c8_l
-+ c8_lb c8_d c8_db c9_e c9_eb c9_l c9_lb c9_d c9_db c10_e c10_eb c10_l c10_lb c10_d c10_db c11_e
-+ c11_eb c11_l c11_lb c11_d c11_db c12_e c12_eb c12_l c12_lb c12_d c12_db c13_e c13_eb c13_l
-+ c13_lb c13_d c13_db c14_e c14_eb c14_l c14_lb c14_d c14_db c15_e c15_eb c15_l c15_lb c15_d
-+ c15_db c16_e c16_eb c16_l c16_lb c16_d c16_db c17_e c17_eb c17_l c17_lb c17_d c17_db c18_e
-+ c18_eb c18_l c18_lb c18_d c18_db c19_e c19_eb c19_l c19_lb c19_d c19_db ua uab ra rab ub ubb rb
-+ rbb sr srb
++ c5_d c5_db c6_e c6_eb e_w1 e_w1b e_r1 e_r1b c7_e c7_eb e_w2 e_w2b e_r2 e_r2b c8_e c8_eb e_w3
++ e_w3b e_r3 e_r3b c9_e c9_eb e_w4 e_w4b e_r4 e_r4b c10_e c10_eb c2_d c2_db c1_d c1_db c11_e
++ c11_eb c1_d c1_db c2_d c2_db c12_e c12_eb c4_d c4_db c3_d c3_db c13_e c13_eb c5_d c5_db c4_d
++ c4_db c14_e c14_eb c3_d c3_db c5_d c5_db c15_e c15_eb e_r2 e_r2b e_r1 e_r1b c16_e c16_eb e_r3
++ e_r3b e_r2 e_r2b c17_e c17_eb e_r4 e_r4b e_r3 e_r3b c18_e c18_eb e_r1 e_r1b e_r4 e_r4b c0_e
++ c0_eb c0_l c0_lb c0_d c0_db ua uab ra rab ub ubb rb rbb sr srb
 + wt_summer
 
 * WIRE LOADS

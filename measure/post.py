@@ -5,8 +5,8 @@ Each record is an ngspice wrdata file of the vectors in COLUMNS: the bench's sti
 cap's early line, whose falling edge is the sampling instant) and the bench's segment marker.
 """
 import argparse
-import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -55,9 +55,9 @@ class Run:
         return inputs, self.outputs[chosen], self.vref[chosen]
 
 
-def level_gain(run, first=1, second=2, count=2):
-    x1, y1, _ = run.record(first, count)
-    x2, y2, _ = run.record(second, count)
+def level_gain(run, count=2):
+    x1, y1, _ = run.record(1, count)
+    x2, y2, _ = run.record(2, count)
     return spectrum.dc_gain((x1.mean(), x2.mean()), (y1.mean(), y2.mean()))
 
 
@@ -78,23 +78,44 @@ def dc_gain(args):
 def rejection(args):
     for path in args.waves:
         run = Run(path)
-        gain = level_gain(run)
         tones = [run.record(segment, args.length) for segment in (3, 4) if segment in run.segments]
+        if len(tones) != (2 if 2 * args.cycles == args.length else 1):
+            raise RecordError(f"{path}: {len(tones)} tone segments for {args.cycles} cycles in {args.length}")
+
+        # the DC level before the tone and the tone's own mean give the gain
+        x1, y1, _ = run.record(1, 2)
+        tone_mean_in = np.mean([tone[0].mean() for tone in tones])
+        tone_mean_out = np.mean([tone[1].mean() for tone in tones])
+        gain = spectrum.dc_gain((x1.mean(), tone_mean_in), (y1.mean(), tone_mean_out))
+
         input_amplitudes = [spectrum.amplitude(tone[0], args.cycles) for tone in tones]
         output_amplitudes = [spectrum.amplitude(tone[1], args.cycles) for tone in tones]
-        if len(tones) == 2:
-            input_amplitude = spectrum.quadrature_amplitude(*input_amplitudes)
-            output_amplitude = spectrum.quadrature_amplitude(*output_amplitudes)
-        elif len(tones) == 1 and 2 * args.cycles != args.length:
-            input_amplitude, output_amplitude = input_amplitudes[0], output_amplitudes[0]
-        else:
-            raise RecordError(f"{path}: {len(tones)} tone segments for {args.cycles} cycles in {args.length}")
+        input_amplitude = spectrum.quadrature_amplitude(*input_amplitudes, *([0.0] * (2 - len(tones))))
+        output_amplitude = spectrum.quadrature_amplitude(*output_amplitudes, *([0.0] * (2 - len(tones))))
         if abs(input_amplitude - args.amplitude) > 0.02 * args.amplitude:
             raise RecordError(f"{path}: sampled input amplitude {input_amplitude:.4f} V, "
                               f"expected {args.amplitude} V")
         print(f"gain_db = {spectrum.db(gain):.4f}")
         print(f"input_amplitude_v = {input_amplitude:.5f}")
         print(f"rejection_db = {spectrum.rejection_db(gain, input_amplitude, output_amplitude):.3f}")
+
+
+def offset(args):
+    for path in args.waves:
+        _, outputs, vref = Run(path).record(1, 4)
+        print(f"offset_mv = {1000 * np.mean(outputs - vref):.3f}")
+
+
+def stats(args):
+    """CPU time and timepoints of each transient run, as ngspice's rusage printed them."""
+    text = (Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log").read_text()
+    times = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", text)
+    points = re.findall(r"Transient timepoints = ([0-9]+)", text)
+    if not times or len(times) != len(points):
+        raise RecordError("run.log holds no rusage figures")
+    for seconds, count in zip(times, points):
+        print(f"cpu_s = {float(seconds):.1f}")
+        print(f"timepoints = {count}")
 
 
 def thd(args):
@@ -106,10 +127,11 @@ def thd(args):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     commands = parser.add_subparsers(dest="command", required=True)
-    for name, handler in [("function", function), ("dc_gain", dc_gain),
-                          ("rejection", rejection), ("thd", thd)]:
+    for name, handler in [("function", function), ("dc_gain", dc_gain), ("rejection", rejection),
+                          ("thd", thd), ("offset", offset), ("stats", stats)]:
         command = commands.add_parser(name)
-        command.add_argument("waves", nargs="+", help="wrdata records, relative to $SIGNOFF_DIR")
+        command.add_argument("waves", nargs="*" if name == "stats" else "+",
+                             help="wrdata records, relative to $SIGNOFF_DIR")
         command.set_defaults(handler=handler)
         if name == "rejection":
             command.add_argument("--cycles", type=int, required=True, help="tone cycles in the record")

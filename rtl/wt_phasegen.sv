@@ -1,18 +1,51 @@
 // Phase generator of the whisper-tap SC FIR filter: switch lines, bias mode and valid.
 `timescale 1ns / 1ps
 
-module wt_phasegen #(
+// Switch-line map of the whisper-tap phase generator.
+package wt_lines_pkg;
+    localparam int LOGICAL  = 92;  // one line a switch function
+    localparam int PHYSICAL = 55;  // one shifter a distinct waveform
+
+    // Lines whose waveforms agree in every mode and in reset share one output and one shifter.
+    // Logical line k rides on physical line physical_of(k); a physical line takes the name of its
+    // first logical line.
+    localparam logic [6*LOGICAL-1:0] PHYSICAL_OF = {
+        6'd54, 6'd53, 6'd52, 6'd51, 6'd50, 6'd49, 6'd20, 6'd19, 6'd18, 6'd11, 6'd8, 6'd48,
+        6'd10, 6'd11, 6'd47, 6'd9, 6'd10, 6'd46, 6'd8, 6'd9, 6'd45, 6'd35, 6'd29, 6'd44,
+        6'd32, 6'd35, 6'd43, 6'd29, 6'd32, 6'd42, 6'd26, 6'd23, 6'd41, 6'd23, 6'd26, 6'd40,
+        6'd11, 6'd7, 6'd39, 6'd10, 6'd6, 6'd38, 6'd9, 6'd5, 6'd37, 6'd8, 6'd4, 6'd36,
+        6'd35, 6'd34, 6'd33, 6'd32, 6'd31, 6'd30, 6'd29, 6'd28, 6'd27, 6'd26, 6'd25, 6'd24,
+        6'd23, 6'd22, 6'd21, 6'd20, 6'd19, 6'd18, 6'd17, 6'd7, 6'd6, 6'd5, 6'd4, 6'd8,
+        6'd11, 6'd10, 6'd9, 6'd16, 6'd15, 6'd14, 6'd13, 6'd12, 6'd11, 6'd10, 6'd9, 6'd8,
+        6'd7, 6'd6, 6'd5, 6'd4, 6'd3, 6'd2, 6'd1, 6'd0
+    };
+
+    function automatic int physical_of(input int logical);
+        return int'(PHYSICAL_OF[6 * logical +: 6]);
+    endfunction
+
+    function automatic int logical_of(input int line);
+        for (int logical = 0; logical < LOGICAL; logical++)
+            if (physical_of(logical) == line) return logical;
+        return 0;
+    endfunction
+endpackage
+
+
+module wt_phasegen
+    import wt_lines_pkg::*;
+#(
     parameter int FAST_WAIT = 28,  // samples before valid, fast mode
     parameter int SLOW_WAIT = 13   // samples before valid, slow mode
 ) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        mode,      // 1 fast (fs = clk/8), 0 slow (fs = clk/32), asynchronous
-    output logic [91:0] lines,     // switch lines, see the line map below
+    output logic [PHYSICAL-1:0] lines,  // physical lines, see wt_lines_pkg
     output logic        valid
 );
 
-    // LINE MAP
+    // LOGICAL LINE MAP
     localparam int E_INNER = 0;    // 4 lines, E inner plate (early in write, whole read)
     localparam int E_WRITE = 4;    // 4 lines, E outer plate to vin (late)
     localparam int E_READ  = 8;    // 4 lines, E outer plate to E output
@@ -171,7 +204,7 @@ module wt_phasegen #(
 
     logic bank_enable;
     logic bank_clk;
-    logic [90:0] bank;
+    logic [PHYSICAL-2:0] bank;
 
     assign bank_enable = !run_n || tick == '0 || tick >= last_tick - 1'b1;
 
@@ -179,13 +212,14 @@ module wt_phasegen #(
 
     always_ff @(posedge bank_clk or negedge run_n)
         if (!run_n) begin
-            bank  <= RESET_LINES[90:0];
+            for (int line = 0; line < PHYSICAL - 1; line++) bank[line] <= RESET_LINES[logical_of(line)];
             valid <= 1'b0;
         end else begin
-            bank  <= next_lines[90:0];
+            for (int line = 0; line < PHYSICAL - 1; line++) bank[line] <= next_lines[logical_of(line)];
             valid <= next_valid;
         end
 
+    // the bias mode line is the last physical line
     assign lines = {fast, bank};
 
 endmodule

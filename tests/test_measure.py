@@ -94,7 +94,7 @@ def test_inverting_channel_fails(records):
 
 
 def test_dc_gain(records, capsys):
-    assert figures(capsys, ["dc_gain", str(records / "notch_fs8.txt")])["gain_db"] == pytest.approx(
+    assert figures(capsys, ["dc_gain", str(records / "two_levels.txt")])["gain_db"] == pytest.approx(
         20 * math.log10(0.98), abs=1e-4)
 
 

@@ -2,18 +2,25 @@
 `timescale 1ns / 1ps
 
 module overlap_tb;
+    import wt_lines_pkg::*;
+
     localparam int CC = 26;
 
-    logic        clk = 1'b0;
-    logic        rst_n = 1'b0;
-    logic        mode = 1'b1;
-    logic [91:0] lines;
-    logic        valid;
+    logic                clk = 1'b0;
+    logic                rst_n = 1'b0;
+    logic                mode = 1'b1;
+    logic [PHYSICAL-1:0] physical;
+    logic [LOGICAL-1:0]  lines;
+    logic                valid;
     int          failures = 0;
     int          checks = 0;
     int          seed = 7;
 
-    wt_phasegen dut (.clk(clk), .rst_n(rst_n), .mode(mode), .lines(lines), .valid(valid));
+    wt_phasegen dut (.clk(clk), .rst_n(rst_n), .mode(mode), .lines(physical), .valid(valid));
+
+    // every switch function, as the switches see it
+    always_comb
+        for (int logical = 0; logical < LOGICAL; logical++) lines[logical] = physical[physical_of(logical)];
 
     always #15.625 clk = !clk;
 

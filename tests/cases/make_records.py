@@ -63,27 +63,28 @@ def level(value):
 def write_all(folder):
     folder = Path(folder)
     dc = [(1, 10, level(VREF - 1.0)), (2, 10, level(VREF + 1.0))]
+    before_tone = [(1, 10, level(VREF - 0.5))]
 
     # fs/8 tone, 1.0 Vpp, with a residual 46 dB under the DC gain of 0.98
     depth = 46.0
-    record(folder, "notch_fs8.txt", dc + [(3, 24, tone(0.5, 2))], gain=0.98,
+    record(folder, "notch_fs8.txt", before_tone + [(3, 24, tone(0.5, 2))], gain=0.98,
            residual=lambda s, n: (s == 3) * 0.98 * 0.5 * 10 ** (-depth / 20) * math.cos(2 * math.pi * n / 8))
 
     # fs/2 at 30 and 120 degrees, residual 43 dB in phase and 50 dB in quadrature
     def nyquist(s, n):
         phase = math.radians(30 if s == 3 else 120)
         return (s >= 3) * 0.5 * (-1) ** n * (10 ** (-43 / 20) * math.sin(phase) + 10 ** (-50 / 20) * math.cos(phase))
-    record(folder, "nyquist_two_phase.txt", dc + [(3, 24, tone(0.5, 8, math.radians(30))),
+    record(folder, "nyquist_two_phase.txt", before_tone + [(3, 24, tone(0.5, 8, math.radians(30))),
                                           (4, 24, tone(0.5, 8, math.radians(120)))], residual=nyquist)
 
     # fs/2 sampled at its zero crossings: no input amplitude to measure against
-    record(folder, "nyquist_zero_phase.txt", dc + [(3, 24, tone(0.5, 8, 0.0)), (4, 24, tone(0.5, 8, 0.0))])
+    record(folder, "nyquist_zero_phase.txt", before_tone + [(3, 24, tone(0.5, 8, 0.0)), (4, 24, tone(0.5, 8, 0.0))])
 
     # an inverting channel
     record(folder, "inverted.txt", dc, gain=-1.0)
 
     # the tone sits at fs/4 where the bench asks for fs/8
-    record(folder, "swapped_tone.txt", dc + [(3, 24, tone(0.5, 4))])
+    record(folder, "swapped_tone.txt", before_tone + [(3, 24, tone(0.5, 4))])
 
     # ripple at fs/8 and 3fs/8 with unequal residuals, in both orders
     def ripple(first, second):
@@ -107,7 +108,8 @@ def write_all(folder):
     record(folder, "thd_distorted.txt", [(1, 80, sine)], residual=distortion)
 
     # a record cut in the middle of a line, and one with a garbled row
-    text = (folder / "notch_fs8.txt").read_text()
+    record(folder, "two_levels.txt", dc, gain=0.98)
+    text = (folder / "two_levels.txt").read_text()
     (folder / "truncated.txt").write_text(text[: len(text) // 2 + 17])
     lines = text.splitlines()
     lines[300] = lines[300].replace("e", "x", 2)

@@ -1,0 +1,236 @@
+#!/usr/bin/env python3
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path.cwd()
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+BOLTZMANN = 1.380649e-23
+CMIM = 1.5e-15          # F per um2
+IBIAS_FULL = 10e-6
+FREQ_START = 1e3
+FREQ_REFERENCE = 1e6    # mid-band point for the closed-loop gain
+SWEEP_STOP = 10e9
+TAPS_FROM_E = 3
+
+# Subcircuit, level pin, and the voltage whose noise stays after the phase where it is not vout.
+# When the dump gates open at the end of B, x returns to virtual ground and only the charge across
+# Cf remains, so the B term is the noise of vout - x rather than of vout.
+PHASES = {
+    "write": ("amp_write", False, None),
+    "read_e": ("amp_read_e", True, None),
+    "read_o": ("amp_read_o", True, None),
+    "sum_b": ("amp_sum_b", True, "v(loop,xphase.x)"),
+    "sum_hold": ("amp_sum_hold", True, None),
+}
+SWITCHES = ["tg_vref4", "tg_signal4", "tg_vref2", "tg_signal2", "tg_vref11", "tg_signal11"]
+
+
+class BenchError(Exception):
+    pass
+
+
+def spice_number(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    match = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)", text.strip().lower())
+    if not match:
+        raise BenchError(f"cannot read the number {text!r}")
+    return float(match.group(1)) * scale.get(match.group(2), 1.0)
+
+
+def cmim_caps(cell):
+    caps = {}
+    for line in (ROOT / "cells" / f"{cell}.sp").read_text().splitlines():
+        fields = line.split("$")[0].split()
+        if len(fields) >= 4 and fields[3] == "cap_cmim":
+            params = dict(field.split("=", 1) for field in fields[4:] if "=" in field)
+            width = spice_number(params["w"]) * 1e6
+            length = spice_number(params["l"]) * 1e6
+            caps[fields[0]] = width * length * CMIM
+    return caps
+
+
+def capacitors():
+    bank = cmim_caps("wt_delay_bank")
+    summer = cmim_caps("wt_summer")
+    storage = [value for name, value in bank.items() if name.startswith("xcs")]
+    units = [value for name, value in summer.items() if name.startswith("xcu")]
+    feedback_a = sum(value for name, value in summer.items() if name.startswith("xcfa"))
+    feedback_b = sum(value for name, value in summer.items() if name.startswith("xcfb"))
+    if len(storage) != 4 or len(units) != 20 or not feedback_a or not feedback_b:
+        raise BenchError("unexpected cap_cmim count in wt_delay_bank or wt_summer")
+    return sum(storage) / 4, sum(units) / 20, min(feedback_a, feedback_b)
+
+
+def run_ngspice(name, body):
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    init = ["set num_threads=1", "set ng_nomodcheck"]
+    init += [f"osdi {path}" for path in sorted((PDK / "libs.tech" / "ngspice" / "osdi").glob("*.osdi"))]
+    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+    deck = folder / f"{name}.sp"
+    deck.write_text(
+        f"* noise bench, {name}\n"
+        f".include {os.environ['SIGNOFF_HEADER']}\n"
+        f".include {os.environ['SIGNOFF_NETLIST']}\n"
+        f".include {ROOT / 'benches' / 'amp_phases.inc'}\n"
+        + body + ".end\n")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
+                            text=True, timeout=900)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0 or re.search(r"^\s*Error|fatal", log, re.M | re.I):
+        raise BenchError(f"ngspice failed on {deck}, see {name}.log")
+    return folder, log
+
+
+def read_columns(path):
+    rows = []
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if len(fields) >= 2:
+            try:
+                rows.append((float(fields[0]), float(fields[1])))
+            except ValueError:
+                continue
+    if not rows:
+        raise BenchError(f"no data in {path}")
+    return rows
+
+
+def log_interpolate(rows, freq):
+    for (f0, y0), (f1, y1) in zip(rows, rows[1:]):
+        if f0 <= freq <= f1:
+            ratio = math.log(freq / f0) / math.log(f1 / f0)
+            return y0 + (y1 - y0) * ratio
+    raise BenchError(f"{freq:g} Hz is outside the sweep")
+
+
+def bandwidth(gain):
+    edge = log_interpolate(gain, FREQ_REFERENCE) / math.sqrt(2)
+    above = [row for row in gain if row[0] >= FREQ_REFERENCE]
+    for (f0, g0), (f1, g1) in zip(above, above[1:]):
+        if g0 >= edge > g1:
+            ratio = (g0 - edge) / (g0 - g1)
+            return f0 * (f1 / f0) ** ratio
+    raise BenchError("closed-loop gain never falls 3 dB below its mid-band value")
+
+
+def integrate(density, stop):
+    points = [(freq, value * value) for freq, value in density if FREQ_START <= freq < stop]
+    points.append((stop, log_interpolate(density, stop) ** 2))
+    total = 0.0
+    for (f0, p0), (f1, p1) in zip(points, points[1:]):
+        total += 0.5 * (p0 + p1) * (f1 - f0)
+    return total
+
+
+def phase_noise(name):
+    subckt, has_level, frozen = PHASES[name]
+    outputs = {"density": "v(loop)"}
+    if frozen:
+        outputs["frozen"] = frozen
+    level_pin = " level" if has_level else ""
+    level_source = "vlevel loop level dc 0\n" if has_level else ""
+    analyses = "".join(f"""destroy all
+noise {output} vplus dec 50 {FREQ_START} {SWEEP_STOP}
+setplot noise1
+wrdata {name}_{kind}.txt onoise_spectrum
+""" for kind, output in outputs.items())
+    body = f"""
+vdd vdd 0 {{vdd}}
+vref vref 0 {{vdd/2}}
+vplus plus vref dc 0 ac 1
+ibias vdd bias dc {IBIAS_FULL}
+xphase loop loop{level_pin} plus vref bias vdd 0 {subckt}
+{level_source}
+.control
+set num_threads=1
+set wr_singlescale
+ac dec 50 10k {SWEEP_STOP}
+wrdata {name}_gain.txt mag(v(loop))
+{analyses}.endc
+"""
+    folder, _ = run_ngspice(name, body)
+    closed_loop = bandwidth(read_columns(folder / f"{name}_gain.txt"))
+    stop = 10 * closed_loop
+    if stop > SWEEP_STOP:
+        raise BenchError(f"{name}: ten times the bandwidth is beyond the sweep")
+    power = {}
+    for kind in outputs:
+        density = read_columns(folder / f"{name}_{kind}.txt")
+        if any(not math.isfinite(value) or value <= 0 for _, value in density):
+            raise BenchError(f"{name}: noise density not finite and positive")
+        power[kind] = integrate(density, stop)
+    return closed_loop, power
+
+
+def switch_check(kt):
+    lines = ["vdd vdd 0 {vdd}", "vref vref 0 dc {vdd/2} ac 1"]
+    for index, switch in enumerate(SWITCHES):
+        lines.append(f"x{index} vref n{index} vdd 0 vdd 0 {switch}")
+        lines.append(f"c{index} n{index} 0 1p")
+    lines += [".control", "set num_threads=1"]
+    for index in range(len(SWITCHES)):
+        lines += [f"noise v(n{index}) vref dec 20 1k 1e12", "setplot noise2",
+                  f"let ratio = onoise_total^2/{kt / 1e-12}",
+                  f'echo "switch_{index}_ratio = $&ratio"', "destroy all"]
+    lines.append(".endc")
+    _, log = run_ngspice("switches", "\n".join(lines) + "\n")
+    ratios = [float(value) for value in re.findall(r"^switch_\d+_ratio = (\S+)", log, re.M)]
+    if len(ratios) != len(SWITCHES):
+        raise BenchError("switch check did not print every ratio")
+    return ratios
+
+
+def main():
+    temperature = float(os.environ["SIGNOFF_TEMP"]) + 273.15
+    kt = BOLTZMANN * temperature
+    storage, unit, feedback = capacitors()
+    tap = (unit / feedback) ** 2
+
+    # closed switches onto 1 pF
+    for switch, ratio in zip(SWITCHES, switch_check(kt)):
+        print(f"* {switch} closed onto 1 pF: noise over kT/C")
+        print(f"switch_ktc_ratio = {ratio:.4f}")
+        if not 0.9 < ratio < 1.1:
+            raise BenchError(f"{switch} does not give kT/C ({ratio:.3f})")
+
+    # each phase at full bias
+    power = {}
+    for name in PHASES:
+        closed_loop, results = phase_noise(name)
+        power[name] = results.get("frozen", results["density"])
+        print(f"* phase {name}: closed-loop bandwidth and output noise to ten times it")
+        print(f"bw_{name}_mhz = {closed_loop / 1e6:.3f}")
+        print(f"out_{name}_uvrms = {math.sqrt(results['density']) * 1e6:.2f}")
+
+    # terms referred to vout
+    write = kt / storage + power["write"]
+    even_tap = write + power["read_e"]
+    odd_tap = even_tap + write + power["read_o"]
+    terms = {
+        "cc_sampling": 8 * kt / unit * tap,
+        "element": tap * (TAPS_FROM_E * even_tap + odd_tap),
+        "summer_b": power["sum_b"],
+        "cf_reset": kt / feedback,
+        "summer_hold": power["sum_hold"],
+    }
+    for name, value in terms.items():
+        print(f"{name}_uvrms = {math.sqrt(value) * 1e6:.2f}")
+    total = math.sqrt(sum(terms.values())) * 1e6
+    if not math.isfinite(total) or total <= 0:
+        raise BenchError("total noise is not a positive number")
+    print("* ESTIMATE: .noise of each phase integrated from 1 kHz to ten times its closed-loop "
+          "bandwidth, plus kT/C, summed as power. ngspice has no periodic noise analysis.")
+    print(f"noise_uvrms = {total:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, OSError, KeyError, subprocess.TimeoutExpired) as error:
+        print(f"noise bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
