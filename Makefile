@@ -1,4 +1,5 @@
-PYTHON   ?= python3
+VENV     := build/venv
+PYTHON   := $(VENV)/bin/python3
 PDK_ROOT ?= /opt/pdk
 KIT      := $(PDK_ROOT)/ihp-sg13g2
 STDCELL  := $(KIT)/libs.ref/sg13g2_stdcell
@@ -6,10 +7,20 @@ LIBERTY  := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CONFIG   := signoff/whisper_tap.toml
 CORNER   ?= tt
 export TMPDIR := /tmp
+# signoff runs the benches' post scripts with the first python3 on PATH
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all cosim stdcell tables logic channel test signoff clean
+.PHONY: all setup cosim stdcell tables logic channel long test signoff clean
 
-all: cosim stdcell
+all: setup cosim stdcell
+
+# PYTHON ENVIRONMENT
+setup: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --no-cache-dir -q -r requirements.txt
+	touch $@
 
 # PHASE GENERATOR
 cosim: build/cosim/wt_phasegen.vvp
@@ -26,11 +37,11 @@ build/stdcell/wt_phasegen.json: rtl/wt_phasegen.sv
 	  read_slang -DWT_STDCELL $< --top wt_phasegen; hierarchy -top wt_phasegen; \
 	  synth -top wt_phasegen -flatten; dfflegalize -cell \$$_DFF_PN0_ 01 -cell \$$_DLATCH_P_ 01; \
 	  dfflibmap -liberty $(LIBERTY); abc -liberty $(LIBERTY); opt_clean -purge; \
-	  splitnets -ports; insbuf -buf sg13g2_buf_1 A X; \
+	  splitnets -ports; insbuf -buf sg13g2_buf_1 A X; opt_clean -purge; \
 	  hilomap -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; \
 	  stat -liberty $(LIBERTY); write_json $@"
 
-build/stdcell/wt_phasegen.sp: build/stdcell/wt_phasegen.json rtl/stdcell_spice.py
+build/stdcell/wt_phasegen.sp: build/stdcell/wt_phasegen.json rtl/stdcell_spice.py $(VENV)/.done
 	$(PYTHON) rtl/stdcell_spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $@
 
 logic: build/logic/overlap.vvp
@@ -42,7 +53,7 @@ build/logic/overlap.vvp: rtl/wt_phasegen.sv benches/logic/overlap_tb.sv
 	iverilog -g2012 -o $@ $^
 
 # DEVICE TABLES
-tables:
+tables: setup
 	$(PYTHON) sizing/gmid_sweep.py
 
 # CHANNEL
@@ -50,8 +61,13 @@ channel: all
 	signoff sim $(CONFIG) function --corner $(CORNER)
 	$(PYTHON) benches/plot_channel.py build/signoff/whisper_tap.sim.function/spec/function/$(CORNER) doc/channel_$(CORNER).png
 
+# LONG CHANNEL RUNS, OUTSIDE CI
+BENCH ?= thd
+long: all
+	signoff sim benches/long_runs.toml $(BENCH) --corner $(CORNER)
+
 # TESTS
-test: all
+test: all logic
 	$(PYTHON) -m pytest -q tests
 	signoff run $(CONFIG)
 

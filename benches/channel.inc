@@ -21,24 +21,54 @@
 .param mid={first_edge + (fast ? 2 : 14)*tick + ts/2}
 
 * SUPPLIES
-* The channel powers up from zero in 100 ns: a DC operating point of 92 shifter latches and the
-* floating plates does not converge, while this ramp starts from a trivial one.
-.param ramp=100n
-vdd vdd 0 pwl(0 0 {ramp} {vdd})
-vddd vddd 0 pwl(0 0 {ramp} {vddd})
+* vdd ramps up from zero in 100 ns after vddd: a DC operating point of the shifter latches and the
+* floating plates does not converge, while this ramp starts from a trivial one. Sequencing runs
+* override the ramps. The ramp has a vertex every 5 ns, because each vertex is a breakpoint that
+* keeps the time step short while the shifter latches resolve. Over a plain two-point ramp the
+* step grows to 10 ns there and the transient stops with a timestep too small.
+.param ramp=100n vdd_start=1n vddd_from={vddd} vddd_start=1n vddd_ramp=1n
+vdd vdd 0 pwl(0 0 {vdd_start} 0 {vdd_start+0.05*ramp} {0.05*vdd} {vdd_start+0.1*ramp} {0.1*vdd}
++ {vdd_start+0.15*ramp} {0.15*vdd} {vdd_start+0.2*ramp} {0.2*vdd} {vdd_start+0.25*ramp} {0.25*vdd}
++ {vdd_start+0.3*ramp} {0.3*vdd} {vdd_start+0.35*ramp} {0.35*vdd} {vdd_start+0.4*ramp} {0.4*vdd}
++ {vdd_start+0.45*ramp} {0.45*vdd} {vdd_start+0.5*ramp} {0.5*vdd} {vdd_start+0.55*ramp} {0.55*vdd}
++ {vdd_start+0.6*ramp} {0.6*vdd} {vdd_start+0.65*ramp} {0.65*vdd} {vdd_start+0.7*ramp} {0.7*vdd}
++ {vdd_start+0.75*ramp} {0.75*vdd} {vdd_start+0.8*ramp} {0.8*vdd} {vdd_start+0.85*ramp} {0.85*vdd}
++ {vdd_start+0.9*ramp} {0.9*vdd} {vdd_start+0.95*ramp} {0.95*vdd} {vdd_start+1*ramp} {1*vdd})
+vddd vddd 0 pwl(0 {vddd_from} {vddd_start} {vddd_from} {vddd_start+vddd_ramp} {vddd})
 
 * CLOCK, MODE AND RESET
-vclock clock_source 0 pulse(0 {vddd} 0 1n 1n {tick/2-1n} {tick})
+* The clock starts once the supplies are up, on the same tick grid.
+vclock clock_source 0 pulse(0 {vddd} {4*tick} 1n 1n {tick/2-1n} {tick})
 rclock clock_source clk 50
-vmode mode 0 {fast*vddd}
-vreset rst_n 0 pwl(0 0 {release} 0 {release+1n} {vddd})
+* A deck that changes mode sets mode_change and mode_after after this file.
+.param mode_change=1 mode_after={1-fast}
+vmode mode 0 pwl(0 {fast*vddd} {mode_change} {fast*vddd} {mode_change+1n} {mode_after*vddd})
+* A reset run asserts rst_n again at reset_at for reset_length.
+.param reset_at=1 reset_length=2u
+vreset rst_n 0 pwl(0 0 {release} 0 {release+1n} {vddd} {reset_at} {vddd} {reset_at+1n} 0
++ {reset_at+reset_length} 0 {reset_at+reset_length+1n} {vddd})
 
 * REFERENCE, 100 ohm with 2 nF at the pin
-vref_source vref_source 0 pwl(0 0 {ramp} {vref_level})
-rref vref_source vref 100
-cref vref 0 2n
+.param ref_resistance=100 ref_capacitance=2n
+vref_source vref_source 0 pwl(0 0 {vdd_start} 0 {vdd_start+0.05*ramp} {0.05*vref_level}
++ {vdd_start+0.1*ramp} {0.1*vref_level} {vdd_start+0.15*ramp} {0.15*vref_level}
++ {vdd_start+0.2*ramp} {0.2*vref_level} {vdd_start+0.25*ramp} {0.25*vref_level}
++ {vdd_start+0.3*ramp} {0.3*vref_level} {vdd_start+0.35*ramp} {0.35*vref_level}
++ {vdd_start+0.4*ramp} {0.4*vref_level} {vdd_start+0.45*ramp} {0.45*vref_level}
++ {vdd_start+0.5*ramp} {0.5*vref_level} {vdd_start+0.55*ramp} {0.55*vref_level}
++ {vdd_start+0.6*ramp} {0.6*vref_level} {vdd_start+0.65*ramp} {0.65*vref_level}
++ {vdd_start+0.7*ramp} {0.7*vref_level} {vdd_start+0.75*ramp} {0.75*vref_level}
++ {vdd_start+0.8*ramp} {0.8*vref_level} {vdd_start+0.85*ramp} {0.85*vref_level}
++ {vdd_start+0.9*ramp} {0.9*vref_level} {vdd_start+0.95*ramp} {0.95*vref_level} {vdd_start+1*ramp}
++ {1*vref_level})
+rref vref_source vref_network {ref_resistance}
+cref vref_network 0 {ref_capacitance}
+vref_pin vref_network vref 0
 
 * INPUT THROUGH 1 KOHM, OUTPUT LOAD
-rin stimulus vin 1k
+* The input comes up with the supplies, as a converter's output does. Driven ahead of vdd, vin
+* feeds the unpowered channel through the transmission gates' junctions.
+binput input 0 v = v(stimulus)*min(1, time/(vdd_start + ramp))
+rin input vin 1k
 xdut vdd 0 vddd vin vref vout clk mode rst_n valid whisper_tap
 cload vout 0 2p

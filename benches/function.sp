@@ -10,7 +10,7 @@ vsegment segment 0 1
 .control
 set xtrtol=5
 save v(stimulus) v(vref) v(vout) v(valid) v(xdut.d_c0_e) v(segment)
-tran 10n 13.5u
+tran 10n 12.5u
 wrdata waves.txt v(stimulus) v(vref) v(vout) v(valid) v(xdut.d_c0_e) v(segment)
 rusage time tranpoints traniter
 .endc

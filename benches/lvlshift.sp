@@ -19,14 +19,14 @@ vsrc src 0 pwl(0 0 20n 0 20.1n {vddd} 60n {vddd} 60.1n 0 100n 0 100.1n {vddd} 14
 rsrc src in 300
 
 * SMALLEST LOAD, ONE CC EARLY GATE
-xsmall in high outs outbs vddds vdds 0 wt_lvlshift
+xsmall in high low outs outbs vddds vdds 0 wt_lvlshift
 xsmalln vref outs vref 0 sg13_hv_nmos w=3.6u l=0.45u ng=2
 xsmallp vref outbs vref vdds sg13_hv_pmos w=5.4u l=0.4u ng=2
 xwireouts outs 0 cparasitic c=10f
 xwireoutbs outbs 0 cparasitic c=10f
 
 * LARGEST LOAD, A CF USE PAIR
-xlarge in high outl outbl vdddl vddl 0 wt_lvlshift
+xlarge in high low outl outbl vdddl vddl 0 wt_lvlshift
 xlarge1n vref outl vref 0 sg13_hv_nmos w=19.8u l=0.45u ng=11
 xlarge1p vref outbl vref vddl sg13_hv_pmos w=29.7u l=0.4u ng=11
 xlarge2n vref outl vref 0 sg13_hv_nmos w=17.6u l=0.45u ng=11
@@ -35,15 +35,15 @@ xwireoutl outl 0 cparasitic c=30f
 xwireoutbl outbl 0 cparasitic c=30f
 
 * DISABLED WITH THE INPUT TOGGLING
-xoff in low outo outbo vdddo vddo 0 wt_lvlshift
+xoff in low high outo outbo vdddo vddo 0 wt_lvlshift
 xwireouto outo 0 cparasitic c=30f
 xwireoutbo outbo 0 cparasitic c=30f
 
 * DISABLED DURING A VDD RAMP, WITHOUT VDDD AND WITH VDDD AND THE INPUT HIGH
-xramp0 low low outr0 outbr0 low vddr 0 wt_lvlshift
+xramp0 low low high outr0 outbr0 low vddr 0 wt_lvlshift
 xwireoutr0 outr0 0 cparasitic c=30f
 xwireoutbr0 outbr0 0 cparasitic c=30f
-xramp1 vdddo low outr1 outbr1 vdddo vddr 0 wt_lvlshift
+xramp1 vdddo low high outr1 outbr1 vdddo vddr 0 wt_lvlshift
 xwireoutr1 outr1 0 cparasitic c=30f
 xwireoutbr1 outbr1 0 cparasitic c=30f
 

@@ -7,27 +7,27 @@ vsweep3p0 vddd3p0 0 0
 vsweep3p6 vddd3p6 0 0
 vsupply3p0 vdd3p0 0 3.0
 vsupply3p6 vdd3p6 0 3.6
-xpgood3p0 vddd3p0 pgood3p0 vdd3p0 0 wt_pgood
-xpgood3p6 vddd3p6 pgood3p6 vdd3p6 0 wt_pgood
+xpgood3p0 vddd3p0 pgood3p0 pgood3p0b vdd3p0 0 wt_pgood
+xpgood3p6 vddd3p6 pgood3p6 pgood3p6b vdd3p6 0 wt_pgood
 cload3p0 pgood3p0 0 1p
 cload3p6 pgood3p6 0 1p
 
 * JOINT RAMP
 vjoint vddjoint 0 pwl(0 0 10u {vdd})
 vjointd vdddjoint 0 pwl(0 0 10u {vddd})
-xjoint vdddjoint pgoodjoint vddjoint 0 wt_pgood
+xjoint vdddjoint pgoodjoint pgoodjointb vddjoint 0 wt_pgood
 cloadjoint pgoodjoint 0 1p
 
 * VDD FIRST (vddd arrives at 50 us)
 vfirst vddfirst 0 pwl(0 0 10u {vdd})
 vfirstd vdddfirst 0 pwl(0 0 50u 0 60u {vddd})
-xfirst vdddfirst pgoodfirst vddfirst 0 wt_pgood
+xfirst vdddfirst pgoodfirst pgoodfirstb vddfirst 0 wt_pgood
 cloadfirst pgoodfirst 0 1p
 
 * VDDD FIRST (vdd arrives at 20 us, vddd drops at 60 us)
 vlate vddlate 0 pwl(0 0 20u 0 30u {vdd})
 vlated vdddlate 0 pwl(0 0 10u {vddd} 60u {vddd} 61u 0)
-xlate vdddlate pgoodlate vddlate 0 wt_pgood
+xlate vdddlate pgoodlate pgoodlateb vddlate 0 wt_pgood
 cloadlate pgoodlate 0 1p
 
 .control

@@ -8,7 +8,7 @@
 .control
 set xtrtol=5
 save v(stimulus) v(vref) v(vout) v(valid) v(xdut.d_c0_e) v(segment)
-tran 10n 23u
+tran 10n 21.25u
 wrdata waves.txt v(stimulus) v(vref) v(vout) v(valid) v(xdut.d_c0_e) v(segment)
 rusage time tranpoints traniter
 .endc

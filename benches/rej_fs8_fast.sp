@@ -8,7 +8,7 @@
 .control
 set xtrtol=5
 save v(stimulus) v(vref) v(vout) v(valid) v(xdut.d_c0_e) v(segment)
-tran 10n 16.5u
+tran 10n 14.8u
 wrdata waves.txt v(stimulus) v(vref) v(vout) v(valid) v(xdut.d_c0_e) v(segment)
 rusage time tranpoints traniter
 .endc

@@ -1,17 +1,13 @@
-.subckt wt_lvlshift in en out outb vddd vdd vss
+.subckt wt_lvlshift in en enb out outb vddd vdd vss
 
-* INPUT INVERTERS
+* INPUT INVERTER
+* The q side pull-down takes the logic output itself, so one inverter gives both polarities.
 xinputn inb in vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1        $ small, about 2 fF on the input
 xinputp inb in vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1      $ pmos twice nmos
-xcopyn ina inb vss vss sg13_lv_nmos w=1u l=0.13u ng=1          $ drives one 4 um pull-down gate
-xcopyp ina inb vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1        $ pmos twice nmos
-
-* ENABLE
-xenablen enb en vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1       $ minimum, one small gate load
-xenablep enb en vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1          $ pmos twice nmos
 
 * LATCH
-xpullq q ina stack vss sg13_hv_nmos w=4u l=0.45u ng=2          $ 1.08 V gate beats the keeper at sf -40 C, next size down is on the cliff
+* en and enb come from wt_pgood, shared by every shifter.
+xpullq q in stack vss sg13_hv_nmos w=4u l=0.45u ng=2           $ 1.08 V gate beats the keeper at sf -40 C, next size down is on the cliff
 xgate stack en vss vss sg13_hv_nmos w=4u l=0.45u ng=2          $ as the pull-down, so the stack costs little
 xpullp p inb vss vss sg13_hv_nmos w=4u l=0.45u ng=2            $ as the q side
 xforce p enb vss vss sg13_hv_nmos w=1u l=0.45u ng=1            $ full vdd gate, beats the keeper during a supply ramp

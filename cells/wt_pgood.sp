@@ -1,4 +1,4 @@
-.subckt wt_pgood vddd pgood vdd vss
+.subckt wt_pgood vddd pgood pgoodb vdd vss
 
 * DETECTOR
 xmpu sense vss vdd vdd sg13_hv_pmos w=0.5u l=200u ng=1      $ weak pull-up, 0.23 uA while vddd is up
@@ -16,7 +16,10 @@ xmb2p onb on vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1
 xmb2n onb on vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1
 xmb3p pgood onb vdd vdd sg13_hv_pmos w=6u l=0.5u ng=2       $ about 10 ns into 1 pF of shifter enables
 xmb3n pgood onb vss vss sg13_hv_nmos w=3u l=0.5u ng=1
+xmb4p pgoodb pgood vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1     $ enable of every shifter's force device, about 0.15 pF
+xmb4n pgoodb pgood vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 xpgood pgood vss cparasitic c=20f                           $ estimated wire load inside the cell
+xpgoodb pgoodb vss cparasitic c=20f                         $ estimated wire load inside the cell
 
 * POWER-ON STATE
 * While vdd is under the pmos threshold nothing drives these nodes, and xmpu alone is far too weak

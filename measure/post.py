@@ -55,9 +55,9 @@ class Run:
         return inputs, self.outputs[chosen], self.vref[chosen]
 
 
-def level_gain(run, count=2):
-    x1, y1, _ = run.record(1, count)
-    x2, y2, _ = run.record(2, count)
+def level_gain(run, first=1, second=2, count=2):
+    x1, y1, _ = run.record(first, count)
+    x2, y2, _ = run.record(second, count)
     return spectrum.dc_gain((x1.mean(), x2.mean()), (y1.mean(), y2.mean()))
 
 
@@ -71,16 +71,20 @@ def function(args):
 
 
 def dc_gain(args):
+    """Segments 1 and 2 hold the two levels; a run that changes mode repeats them as 3 and 4."""
     for path in args.waves:
-        print(f"gain_db = {spectrum.db(level_gain(Run(path))):.4f}")
+        run = Run(path)
+        pairs = [(1, 2), (3, 4)] if 3 in run.segments else [(1, 2)]
+        for first, second in pairs:
+            print(f"gain_db = {spectrum.db(level_gain(run, first, second)):.4f}")
 
 
 def rejection(args):
     for path in args.waves:
         run = Run(path)
-        tones = [run.record(segment, args.length) for segment in (3, 4) if segment in run.segments]
-        if len(tones) != (2 if 2 * args.cycles == args.length else 1):
-            raise RecordError(f"{path}: {len(tones)} tone segments for {args.cycles} cycles in {args.length}")
+        # a tone at fs/2 runs at two phases, segments 3 and 4; any other tone is segment 3 alone
+        phases = (3, 4) if 2 * args.cycles == args.length else (3,)
+        tones = [run.record(segment, args.length) for segment in phases]
 
         # the DC level before the tone and the tone's own mean give the gain
         x1, y1, _ = run.record(1, 2)
@@ -106,6 +110,19 @@ def offset(args):
         print(f"offset_mv = {1000 * np.mean(outputs - vref):.3f}")
 
 
+def first_valid(args):
+    """Error of the first valid output after the last gap in valid, against the last output."""
+    for path in args.waves:
+        run = Run(path)
+        gaps = np.nonzero(np.diff(run.reads) > 1.5 * np.median(np.diff(run.reads)))[0]
+        start = gaps[-1] + 1 if gaps.size else 0
+        if run.reads.size - start < 3:
+            raise RecordError(f"{path}: {run.reads.size - start} reads after the last gap in valid")
+        print(f"first_valid_us = {1e6 * run.reads[start]:.3f}")
+        print(f"first_valid_error_mv = {1000 * (run.outputs[start] - run.outputs[-1]):.3f}")
+        print(f"second_valid_error_mv = {1000 * (run.outputs[start + 1] - run.outputs[-1]):.3f}")
+
+
 def stats(args):
     """CPU time and timepoints of each transient run, as ngspice's rusage printed them."""
     text = (Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log").read_text()
@@ -128,7 +145,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     commands = parser.add_subparsers(dest="command", required=True)
     for name, handler in [("function", function), ("dc_gain", dc_gain), ("rejection", rejection),
-                          ("thd", thd), ("offset", offset), ("stats", stats)]:
+                          ("thd", thd), ("offset", offset), ("first_valid", first_valid),
+                          ("stats", stats)]:
         command = commands.add_parser(name)
         command.add_argument("waves", nargs="*" if name == "stats" else "+",
                              help="wrdata records, relative to $SIGNOFF_DIR")

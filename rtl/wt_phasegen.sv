@@ -24,10 +24,17 @@ package wt_lines_pkg;
         return int'(PHYSICAL_OF[6 * logical +: 6]);
     endfunction
 
+    // the first logical line on each physical line, which names it
+    localparam logic [7*PHYSICAL-1:0] LOGICAL_OF = {
+        7'd91, 7'd90, 7'd89, 7'd88, 7'd87, 7'd86, 7'd80, 7'd77, 7'd74, 7'd71, 7'd68,
+        7'd65, 7'd62, 7'd59, 7'd56, 7'd53, 7'd50, 7'd47, 7'd44, 7'd43, 7'd42, 7'd41,
+        7'd40, 7'd39, 7'd38, 7'd37, 7'd36, 7'd35, 7'd34, 7'd33, 7'd32, 7'd31, 7'd30,
+        7'd29, 7'd28, 7'd27, 7'd26, 7'd25, 7'd16, 7'd15, 7'd14, 7'd13, 7'd12, 7'd11,
+        7'd10, 7'd9, 7'd8, 7'd7, 7'd6, 7'd5, 7'd4, 7'd3, 7'd2, 7'd1, 7'd0
+    };
+
     function automatic int logical_of(input int line);
-        for (int logical = 0; logical < LOGICAL; logical++)
-            if (physical_of(logical) == line) return logical;
-        return 0;
+        return int'(LOGICAL_OF[7 * line +: 7]);
     endfunction
 endpackage
 

@@ -108,7 +108,7 @@ def injection_sweep(corner, wn):
     lines = ["vdd vdd 0 {vdd}", "vddd vddd 0 {vddd}", "vref vref 0 {vdd/2}",
              "vline source 0 pwl(0 {vddd} 20n {vddd} 20.1n 0)", "rline source line 300"]
     for index, ratio in enumerate(RATIOS):
-        lines += [f"xshift{index} line vdd g{index} gb{index} vddd vdd 0 wt_lvlshift",
+        lines += [f"xshift{index} line vdd 0 g{index} gb{index} vddd vdd 0 wt_lvlshift",
                   f"xwire{index} g{index} 0 cparasitic c=30f",
                   f"xwireb{index} gb{index} 0 cparasitic c=30f",
                   f"xn{index} c{index} g{index} vref 0 sg13_hv_nmos w={4 * wn:.3g}u l={LN}u ng=4",
@@ -194,7 +194,7 @@ def lag_check(corner, fingers_of):
         return gate_lines(name, a, b, line, fingers, finger)
 
     def shifter(line, source):
-        return (f"xshift{line} {source} vdd {line} {line}b vddd vdd 0 wt_lvlshift\n"
+        return (f"xshift{line} {source} vdd 0 {line} {line}b vddd vdd 0 wt_lvlshift\n"
                 f"xwire{line} {line} 0 cparasitic c=30f\nxwire{line}b {line}b 0 cparasitic c=30f\n")
     lags = {}
     for slope in (2e7, -2e7):

@@ -44,6 +44,11 @@ def test_notch_of_known_depth(records, capsys):
     assert result["input_amplitude_v"] == pytest.approx(0.5, rel=1e-4)
 
 
+def test_second_phase_is_read_only_at_nyquist(records, capsys):
+    result = figures(capsys, ["rejection", str(records / "notch_fs8_second_phase.txt"), "--cycles", "2", "--amplitude", "0.5"])
+    assert result["rejection_db"] == pytest.approx(46.0, abs=0.01)
+
+
 def test_nyquist_takes_the_worst_phase(records, capsys):
     result = figures(capsys, ["rejection", str(records / "nyquist_two_phase.txt"), "--cycles", "8", "--amplitude", "0.5"])
     worst = -10 * math.log10(10 ** (-43 / 10) + 10 ** (-50 / 10))
@@ -87,6 +92,19 @@ def test_thd(records, capsys):
     fundamental = math.sin(8 * math.pi / 64) / (8 * math.sin(math.pi / 64))
     expected = 10 * math.log10(10 ** (-6.2) + 10 ** (-6.6)) - 20 * math.log10(fundamental)
     assert distorted["thd_dbc"] == pytest.approx(expected, abs=0.01)
+
+
+def test_dc_gain_of_both_modes(records, capsys):
+    assert post.main(["dc_gain", str(records / "two_modes.txt")]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert len(lines) == 2
+    assert all(float(line.split(" = ")[1]) == pytest.approx(20 * math.log10(0.98), abs=1e-4) for line in lines)
+
+
+def test_first_valid_after_a_gap(records, capsys):
+    result = figures(capsys, ["first_valid", str(records / "valid_gap.txt")])
+    assert result["first_valid_error_mv"] == pytest.approx(3.0, abs=1e-3)
+    assert result["second_valid_error_mv"] == pytest.approx(0.0, abs=1e-3)
 
 
 def test_inverting_channel_fails(records):

@@ -31,6 +31,36 @@ module overlap_tb;
         end
     endtask
 
+    // a sampling switch (late) must open a tick after its early partner, which holds the charge
+    logic [LOGICAL-1:0] previous = '0;
+    realtime            fell [LOGICAL];
+    realtime            rose [LOGICAL];
+    logic               reset_seen = 1'b0;  // an asynchronous reset opens every line at once
+
+    always @(negedge rst_n) reset_seen = 1'b1;
+
+    task automatic order(input int early, input int late, input string what);
+        if (previous[late] === 1'b1 && lines[late] === 1'b0 && rst_n === 1'b1 && !reset_seen
+                && !(fell[early] > rose[late] && fell[early] <= $realtime - 31.0)) begin
+            failures++;
+            if (failures <= 20) $display("order at %0t ns: %s opened before its early partner", $time, what);
+        end
+    endtask
+
+    task automatic check_order();
+        for (int k = 0; k < 4; k++) begin
+            order(k, 4 + k, $sformatf("E write %0d", k));
+            order(13 + k, 17 + k, $sformatf("O write %0d", k));
+        end
+        for (int k = 0; k < 20; k++) order(CC + 3 * k, CC + 3 * k + 1, $sformatf("cap %0d late", k));
+        for (int line = 0; line < LOGICAL; line++) begin
+            if (previous[line] === 1'b1 && lines[line] === 1'b0) fell[line] = $realtime;
+            if (previous[line] !== 1'b1 && lines[line] === 1'b1) rose[line] = $realtime;
+        end
+        previous = lines;
+        reset_seen = !rst_n;
+    endtask
+
     task automatic check_lines();
         checks++;
         if ($isunknown(lines) && rst_n === 1'b1 && $time > 200) begin
@@ -60,6 +90,7 @@ module overlap_tb;
     // sample just after every edge and just before the next
     always @(posedge clk) begin
         #1 check_lines();
+        check_order();
         #13 check_lines();
     end
     always @(negedge clk) #1 check_lines();

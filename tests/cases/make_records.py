@@ -19,7 +19,7 @@ VREF = 1.65
 VDDD = 1.2
 
 
-def record(folder, name, segments, residual=lambda segment, n: 0.0, gain=1.0):
+def record(folder, name, segments, residual=lambda segment, n: 0.0, gain=1.0, gap=()):
     """segments: list of (segment id, sample count, stimulus function of sample time)."""
     stimulus_of, segment_of = [], []
     for segment, count, function in segments:
@@ -39,7 +39,7 @@ def record(folder, name, segments, residual=lambda segment, n: 0.0, gain=1.0):
             start = (n * TICKS + tick) * TICK
             phase_a = tick < 4
             sample_line = VDDD if phase_a and tick < 2 else 0.0
-            valid = VDDD if phase_a and tick < 3 and n > 0 else 0.0
+            valid = VDDD if phase_a and tick < 3 and n > 0 and n not in gap else 0.0
             vout = held if valid else VREF + 0.3
             if tick == 7:
                 held = following
@@ -77,8 +77,19 @@ def write_all(folder):
     record(folder, "nyquist_two_phase.txt", before_tone + [(3, 24, tone(0.5, 8, math.radians(30))),
                                           (4, 24, tone(0.5, 8, math.radians(120)))], residual=nyquist)
 
+    # an fs/8 run that goes on past the start of a second phase, which only fs/2 reads
+    record(folder, "notch_fs8_second_phase.txt", before_tone + [(3, 24, tone(0.5, 2)), (4, 6, tone(0.5, 2, math.pi / 2))],
+           gain=0.98, residual=lambda s, n: (s == 3) * 0.98 * 0.5 * 10 ** (-depth / 20) * math.cos(2 * math.pi * n / 8))
+
     # fs/2 sampled at its zero crossings: no input amplitude to measure against
     record(folder, "nyquist_zero_phase.txt", before_tone + [(3, 24, tone(0.5, 8, 0.0)), (4, 24, tone(0.5, 8, 0.0))])
+
+    # both modes in one record: the levels again as segments 3 and 4
+    record(folder, "two_modes.txt", dc + [(3, 10, level(VREF - 1.0)), (4, 10, level(VREF + 1.0))], gain=0.98)
+
+    # valid drops for six samples; the first output after it is 3 mV high
+    record(folder, "valid_gap.txt", [(1, 30, level(VREF + 0.5))], gap=range(10, 16),
+           residual=lambda s, n: 0.003 if n == 15 else 0.0)
 
     # an inverting channel
     record(folder, "inverted.txt", dc, gain=-1.0)

@@ -1,0 +1,165 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it, and a second
+set of cases was raised later against the plan and the specification. This table keeps the
+result. A case is closed by the fix in the design and by the test or run named beside it. A bench
+marked "outside CI" is in benches/long_runs.toml and runs with ``make long``, because it does not
+fit CI's time; its row stands in signoff/pending with its best figure. "Not built yet" means the
+test is listed in signoff/pending.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - Slow mode at tt: about 100 flip-flops on a 64 MHz clock draw 0.13 to 0.20 mA from vddd,
+       so idd_slow reaches 0.66 to 0.73 mA against 0.7. d_cosim draws no current, so a bench on
+       it would pass a failing design.
+     - high
+     - 32 MHz clock. The output bank is clock-gated (sg13g2_lgcp_1) to the three ticks a phase
+       on which a line can change. Lines with the same waveform share a flop and a shifter.
+     - idd bench, both modes, with the phase generator as its Yosys netlist of the kit's
+       standard cells at transistor level; the vddd part is printed on its own. Outside CI,
+       and it stops at the first line edge after reset, so it has no figure yet.
+   * - 2
+     - Summer in hold (Cf alone in the loop, beta about 0.9, 2 pF on vout) had 50 to 52 degrees
+       with an amplifier sized for 62 degrees in its sum phase, and no bench covered it.
+     - high
+     - Every phase is a design load of wt_amp, with its real switches.
+     - pm bench: element write, E and O read, summer in B, hold and reset, at vout = vref and
+       vref +/- 1 V, full and quarter bias, at every corner.
+   * - 3
+     - ff_hot, fast mode: the summer's own noise in hold and the element terms reach 177 to
+       205 uVrms against 200.
+     - high
+     - wt_amp input noise at most 10 nV/rtHz at 125 C. Each phase's .noise is integrated to ten
+       times its closed-loop bandwidth, and the terms are printed one by one.
+     - noise command bench at every corner, term by term; labelled an estimate.
+   * - 4
+     - thd at ff_hot and 3.0 V: the constant-gm bias grows every overdrive, so an output stage
+       sized at ss_cold enters triode 0.5 V from a rail. vin could reach vref +/- 1.3 V.
+     - high
+     - Output stage sized for 0.5 V from either rail at 125 C and 3.0 V, ff and ss, with A0 at
+       least 66 dB there. The vin range is vref +/- 1.0 V, and dc_gain drives both ends.
+     - amp_rails bench (A0 against output level, ss_hot and ff_hot at 3.0 V); thd at every
+       corner at 3.0 V and dc_gain at vref +/- 1.0 V, both outside CI.
+   * - 5
+     - CI time: a 64 MHz clock and 60-sample records total 390 to 460 CPU minutes.
+     - medium
+     - 32 MHz clock, short coherent records and a valid wait that depends on the mode. The
+       profile and the cuts are in doc/simulation-cost.md.
+     - Every channel bench prints cpu_s and timepoints; README gives the CI time. A fast run
+       still takes about 22 CPU minutes, so only part of the channel benches run in CI.
+   * - 6
+     - A 10 % unit on a rotating CC moves tones onto the measured bins, so fixed-weight
+       estimates are 6 dB optimistic, and the planted 10 % fault on an x(n-2) CC escaped every
+       row.
+     - medium
+     - The model will carry each of the 20 CCs with its own weight. The planted fault is a
+       10 % large x(n) CC, which fails function_typ.
+     - The planted fault in CI. The model against the channel with one large x(n-3) unit is
+       not built yet.
+   * - 7
+     - E write: opening the feedback switch first isolates the virtual ground with the written
+       cap still on it, which costs 44.5 to 50.6 dB at fs/8.
+     - medium
+     - The inner-plate switch is the early copy in E and O; the feedback and outer-plate
+       switches open with the late ones. The write lag (R_outer + R_inner) Cs matches a vin CC's
+       (R_late + R_early) Cu.
+     - Logic bench checks that every early line opens a tick before its late partner; switch
+       bench prints both lags; rej_fs8_fast at tt against the 50 dB stretch.
+   * - 8
+     - vref takes 16 Cu of signal-dependent charge a sample; through a 20 kohm divider with
+       10 pF the residue at fs/8 fails rej_fs8_fast and function.
+     - medium
+     - The port table bounds vref's source impedance to 150 ohm from DC to fs; every channel
+       bench feeds vref through 100 ohm with 2 nF at the pin.
+     - Every channel bench; the run with 10 kohm and 10 pF is outside CI and not run yet.
+   * - 9
+     - vdd up with vddd absent: every cross-coupled shifter settles by mismatch and random
+       switches join vin, vref and vout.
+     - medium
+     - wt_pgood holds every shifter in its disabled state until vddd exceeds about 0.9 V: open,
+       with the pmos gate at vdd, except the element feedback and summer reset lines, which are
+       held closed so that each amplifier follows vref. The shifter is characterised at its own
+       worst case.
+     - Supply sequencing runs (vdd first, vddd first, joint ramp), outside CI and not run yet;
+       lvlshift bench at sf, -40 C, 3.6 V, 1.08 V (doc/simulation-cost.md).
+   * - 10
+     - Reset as first written tied vout to vref through a Cf's use and reset switches, or left
+       the summer without a loop.
+     - low to medium
+     - One X-to-vout reset switch; in reset both Cf are in reset, the element amplifiers are in
+       unity gain, and no pair of lines that joins two driven nodes is on together.
+     - Logic bench over reset, mode changes and both modes; channel run with rst_n low for
+       2 us and the vref current printed, outside CI and not run yet.
+   * - 11
+     - Offset stretch: the summer's sigma times two is 7.8 mV at three sigma before its
+       systematic part.
+     - low
+     - Summer offset sigma at most 0.9 mV and a systematic part at most 1 mV.
+     - offset bench, 16 seeds, three sigma, outside CI; the systematic part from the same
+       bench without mismatch.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 12
+     - Bias settling and the eight-sample refill run in series, so valid rose after 24 fast
+       samples where a slow-to-fast change needs 28, and after 8 slow samples where a slow-mode
+       power-up needs 13.
+     - high
+     - valid waits 28 samples in fast mode and 13 in slow mode after reset and after a mode
+       change.
+     - Logic bench; dc_gain runs through a fast-to-slow change (outside CI); the mode_change
+       bench for a slow power-up and a slow-to-fast change is not built yet.
+   * - 13
+     - A 2 ns skew between E and the vin CCs passes every fs/8 row but leaves 36.8 dB at the
+       seventh harmonic, which aliases onto fs/8.
+     - high
+     - Sampling lags matched by construction (3 to 6 ps between a write and a vin CC); every
+       sampling edge comes from the same tick.
+     - rej_7fs8_fast, a fast-mode tone at 7fs/8 held to 40 dB: the bench runs outside CI, and
+       its project row at every corner is not built yet.
+   * - 14
+     - Nine lines per element cannot open the inner plate before the outer one, so either
+       signal-dependent charge reaches taps 4 to 7, or held caps are driven from their outer
+       plates.
+     - high
+     - Each element has thirteen switch functions: four inner (early in a write, whole read),
+       four write, four read and one feedback.
+     - Logic bench checks the early-before-late order on every write.
+   * - 15
+     - A tone at exactly fs/2 can be sampled at its zero crossings, so dividing by the known
+       amplitude reports a very high rejection.
+     - high
+     - The fs/2 benches run the tone twice, 90 degrees apart, combine both into the worst-phase
+       amplitude, and fail unless the sampled input amplitude is 0.5 V within 2 %.
+     - Measurement tests (zero-crossing record fails, two-phase record gives the worst phase);
+       rej_fs2_fast and rej_fs2_slow, outside CI. The third phase that separates a fixed
+       pattern of the rotation is not built yet.
+   * - 16
+     - In reset all 20 CCs hang on X while the reset switch closes the summer's loop, a case
+       that pm did not cover.
+     - medium
+     - In reset the CC dump lines are open and only the early lines are closed, which holds the
+       top plates at vref.
+     - pm bench, summer reset phase, both bias settings.

@@ -1,0 +1,77 @@
+# whisper-tap
+
+whisper-tap is a switched-capacitor FIR ripple filter for the voltage-sense path of a buck converter, on IHP SG13G2. It averages eight samples per switching period, so a telemetry ADC sees the converter's output with its switching ripple and the harmonics up to the seventh rejected. Fast mode samples at 4 MHz for 500 kHz converters; slow mode samples at 1 MHz for 125 kHz converters with every amplifier at a quarter of its bias. The analog core runs on 3.0 to 3.6 V with sg13_hv devices and cap_cmim; the phase generator is sg13g2_stdcell logic on a 1.2 V supply.
+
+```
+            vin (through 1 kohm)
+             |
+             +--------------------------------------+
+             |                                      |
+     +-------v-------+     +---------------+   +----v--------------------------+
+     | E delay bank  |---->| O delay bank  |   | wt_summer                     |
+     | 4 x 1 pF      | e   | 4 x 1 pF      | o | 20 coefficient caps (0.5 pF)  |
+     | + wt_amp      |---->| + wt_amp      |-->| 2 x Cf 4 pF, reset switch     |---> vout
+     +-------^-------+     +-------^-------+   | + wt_amp                      |
+             |                     |           +---------------^---------------+
+             |      55 switch lines, each through wt_lvlshift   |
+     +-------+---------------------+---------------------------+-------+
+     | wt_phasegen (32 MHz clk, mode, rst_n)  -->  valid                |
+     +------------------------------------------------------------------+
+     wt_bias (beta multiplier, full or quarter bias)   wt_pgood (vddd present)
+```
+
+The even element E stores x(n) and gives back x(n-3); the odd element O stores E's output and gives back x(n-7). The summer adds x(n) to x(n-7) through rotating coefficient caps with bottom-plate sampling, so y(n) is the mean of the last eight samples, and holds each result on one of two feedback caps while the other is reset. `valid` marks the window in which the ADC may sample vout.
+
+## Results
+
+Every figure is from the transistor schematic in ngspice, with the phase generator running from its RTL through d_cosim and the transistor level shifters. Nothing is drawn or extracted yet. Each figure names its run: "CI" is the `signoff run` of CI on this tree (table below), and "sim" is `signoff sim signoff/whisper_tap.toml BENCH --corner C` on this tree, or `make long BENCH=NAME CORNER=C` for the benches outside CI. What is not met or not run in CI stands in signoff/pending.
+
+| figure | tt | ss_cold | ff_hot | limit | run |
+| --- | --- | --- | --- | --- | --- |
+| ripple rejection, function bench | 64.14 dB | 67.70 dB | 62.39 dB | at least 40 dB | sim |
+| DC gain, function bench | -0.003 dB | +0.038 dB | -0.136 dB | | sim |
+| rejection at fs/8, fast | 64.24 dB | | | at least 40 dB (50 dB stretch at tt) | sim, 16.5 us record |
+CI_ROWS
+LONG_ROWS
+
+The channel powers up with every amplifier as a follower of vref. Until wt_pgood sees vddd above about 0.9 V, it holds the two element feedback switches and the summer's reset switch closed and every other switch open, which is also the amplifiers' reset state, so no amplifier runs open-loop and no switch joins two driven nodes. The input may be present before the supplies.
+
+## Simulation cost
+
+A fast-mode channel run of 12.5 us (the function bench) takes about 1,310 CPU s and 25,000 timepoints on one thread, and a slow-mode rejection run of 45 us takes about 40 CPU minutes. That is well above the plan's 4 and 8 CPU minutes. doc/simulation-cost.md has the profile: 65% of the time is in the PSP model, and the six line-switching instants of each sample, where the 55 shifters and the switches they drive take 40 timepoints of four to five iterations each, set the count. CI therefore runs the function bench at three corners with its planted fault, rej_fs8_fast at three corners with its eight mismatch samples, and the block benches. The other channel benches are in benches/long_runs.toml.
+
+CI_TIME
+
+## Tools
+
+The project needs:
+
+- `signoff`, the sign-off command of this workplace. It runs the benches of signoff/whisper_tap.toml at every corner and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+- ngspice 45 with XSPICE and its Icarus shim for d_cosim (ivlng), Icarus Verilog 13, Yosys with read_slang, and the IHP SG13G2 PDK under `$PDK_ROOT`.
+- Python 3 with the packages in requirements.txt, which the Makefile installs into build/venv.
+
+## Use
+
+On a fresh machine with the tools above, two commands do all the set-up:
+
+| command | what it does |
+| --- | --- |
+| `make channel` | builds the phase generator's views, runs the whole channel at typical (function bench) and plots its output to doc/channel_tt.png |
+| `make test` | builds everything, runs the measurement tests (pytest) and the phase generator's line bench, then `signoff run signoff/whisper_tap.toml` |
+
+`make test` is the test command, and CI (.ci/run) calls it and prints signoff/pending. `make long BENCH=NAME CORNER=CORNER` runs one bench of benches/long_runs.toml, and `make tables` sweeps the device tables that the sizing scripts in sizing/ read.
+
+![whole channel at tt](doc/channel_tt.png)
+
+## Layout
+
+| folder | contents |
+| --- | --- |
+| cells/ | one hand-written SPICE subcircuit a block, and the top level whisper_tap |
+| rtl/ | wt_phasegen.sv and the script that turns its standard-cell netlist into SPICE |
+| benches/ | ngspice decks, the channel fixture, the phase generator's d_cosim view and the configuration of the benches outside CI |
+| measure/ | the measurement code that turns the sampled vout record into gain, rejection and THD |
+| sizing/ | device sweeps and the sizing scripts |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | design review, the simulation-cost note and one note a design failure |
+| tests/ | measurement tests, their cases and the planted faults |

@@ -1,0 +1,63 @@
+# Cost of a channel run
+
+A channel run is a transient of about 1,150 sg13_hv and sg13_lv devices, every one a PSP 103 model loaded through OSDI, plus the d_cosim phase generator. This note records where the time goes, what we tried to cut it, and what stays. Every figure is from ngspice 45 on this machine with one thread a run and up to eight runs at once. CPU times under full load are about 20% above those of a run alone, so the figures compare only within one batch.
+
+## Where the time goes
+
+We profiled the first 3.5 us of the tt function deck (supply ramp, reset, and 1.9 us of fast-mode sampling) with the 20-device shifter, the gear method and `xtrtol=5`.
+
+| quantity | value |
+| --- | --- |
+| CPU time | 278 s |
+| timepoints | 5,441 |
+| Newton iterations | 18,413 (3.4 a timepoint) |
+| time an iteration | 15 ms |
+| share of CPU in the PSP model (`perf record`) | 65% (`eval` 49%, `pow`, `log` and `exp` 14%, loading 6%) |
+
+The matrix solution (KLU) and the event queue take little, so the cost is the number of device evaluations: devices times iterations.
+
+In steady fast-mode sampling there are 54 timepoints a tick (median step 0.10 ns, half the steps under 0.1 ns). Folded over one sample of eight ticks they fall in two kinds of cluster.
+
+- Each clock edge, rising or falling, costs about 10.5 timepoints. The clock source's 1 ns edges are breakpoints, and after each breakpoint ngspice cuts the step to a tenth of the previous one (0.08 ns after the end of an edge) and then doubles it back to 10 ns. These points are quiet, one or two iterations each.
+- Each of the six line-switching instants costs 45 to 50 timepoints, of which about 40 fall within 1.5 ns. The d_cosim output bridges have 150 ps edges, whose two breakpoints cut the step to 15 ps. Then the shifters flip their latches and output buffers, the transmission gates share charge with the caps, and the step stays at 20 to 60 ps under the truncation-error limit of the shifter and gate charges. These points take four to five iterations each.
+
+In slow mode the clock is the same 32 MHz, but a line switches four times less often. The tt run of rej_fs8_slow (trapezoidal method) had 28 timepoints a tick, 21 of them at clock edges, and 47 ms of CPU a timepoint against 53 ms in fast mode.
+
+## What we tried
+
+Each try ran the same 3.5 us (first table) or the whole tt function bench (second table).
+
+| change | CPU s | timepoints | iterations | result |
+| --- | --- | --- | --- | --- |
+| none (gear, xtrtol 5, 20-device shifter) | 278 | 5,441 | 18,413 | reference |
+| trapezoidal method | 207 | 4,186 | 14,176 | see the function figures below |
+| xtrtol 7 | 251 | 4,861 | 16,339 | |
+| trapezoidal method, xtrtol 7 | 196 | 3,755 | 12,559 | see the function figures below |
+| chgtol 1e-13 | | | | stopped at 20 ns in the supply ramp |
+| trapezoidal method, xtrtol 10 | | | | stopped at 0.32 us, wt_pgood flipping |
+| trapezoidal method, xtrtol 7, reltol 2e-3 | | | | stopped at 22 ns in the supply ramp |
+| abstol 1e-10, vntol 1e-5 | 269 | 5,439 | 18,048 | 3% |
+| bridge edges 500 ps | 287 | 5,515 | 19,286 | slower |
+| clock from a digital oscillator through a DAC bridge | 239 | 2,656 | 10,837 | threshold crossing up to 0.5 ns late, varying with the step |
+| 16-device shifter, gear, xtrtol 7 | 185 | 5,010 | 16,875 | 11 ms an iteration |
+
+| function bench at tt | CPU s | timepoints | ripple rejection | DC gain |
+| --- | --- | --- | --- | --- |
+| reference, 13.5 us | 1,543 | 27,476 | 63.519 dB | -0.0089 dB |
+| trapezoidal method, xtrtol 7, 13.5 us | 907 | 17,669 | 62.503 dB | +0.0064 dB |
+| 16-device shifter, closed feedback shifters, input ramp (gear, xtrtol 5), 13.5 us | 1,365 | 27,080 | 64.154 dB | -0.0032 dB |
+| as above, 12.5 us | 1,314 | 24,909 | 64.142 dB | -0.0032 dB |
+| as above with the trapezoidal method, 12.5 us | 1,039 | 19,674 | 66.503 dB | -0.0065 dB |
+
+The trapezoidal method moves the rejection by 1.0 to 2.4 dB, so it is not kept; the solver settings stay at gear with `xtrtol=5`. Looser charge and relative tolerances stop the run where a latch resolves within one long step, and the clock through a DAC bridge lets the sampling edge wander with the step, so neither is kept either. Moving the end of the function record from 13.5 to 12.5 us reads the first 16 valid outputs in place of the last 16 and moves the rejection by 0.012 dB, so it is kept.
+
+## What we kept
+
+- wt_lvlshift went from 20 to 16 devices. Its q-side pull-down takes the logic output itself, which drops the second input inverter, and its force device takes the enable's complement from wt_pgood, which drops the enable inverter from each of the 55 shifters. At sf, -40 C, vdd 3.6 V and vddd 1.08 V (the lvlshift bench) the delay is 0.86 ns (0.98 ns before), the rise-to-fall skew 0.107 ns (0.112 ns) and the load spread 0.132 ns (0.132 ns). The channel has 1,266 MOS devices, 880 of them in shifters.
+- The function record ends at 12.5 us, and the fast rejection tones start after sample 28, right after the two DC reads, so their records end at 14.8 us (21.25 us with the second fs/2 phase).
+
+A fast function run now takes about 1,310 CPU s under full load against the reference's 1,540, far from the plan's 240 s. The limit is the device evaluations at the six switching instants of each sample, which we have not found a way to reduce without changing the design or the accuracy. The next candidates are a clock whose edges do not leave ngspice's step at a tenth after each breakpoint while keeping the sampling edge fixed (worth about a third of the timepoints in fast mode and three quarters in slow mode), and fewer devices per shifter through complementary logic outputs.
+
+## What runs in CI
+
+With one fast run at 22 to 26 CPU minutes, `signoff run` runs the function bench at three corners with its planted fault, rej_fs8_fast at three corners with its eight mismatch samples, and the block benches (pm, bias, noise). The other channel benches stay in benches/long_runs.toml, run with `make long BENCH=NAME CORNER=CORNER`, and their rows stand in signoff/pending with their best figures. The CI time is in README.
