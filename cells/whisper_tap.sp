@@ -13,7 +13,9 @@ xpgood vddd pgood pgoodb vdd vss wt_pgood
 * LEVEL SHIFTERS
 * Lines with the same waveform share a shifter, named by the first switch it drives: E write k
 * with O read k and the late gate of CC 5+k, E read k with O write k-1 and three CC gates, and
-* the CC gates that the rotation aligns.
+* the CC gates that the rotation aligns. Lines that are closed in reset go through
+* wt_lvlshift_closed, so that until pgood rises the channel sits in its reset state and no line
+* moves when it rises.
 xls_e_i1 d_e_i1 pgood pgoodb e_i1 e_i1b vddd vdd vss wt_lvlshift
 xls_e_i2 d_e_i2 pgood pgoodb e_i2 e_i2b vddd vdd vss wt_lvlshift
 xls_e_i3 d_e_i3 pgood pgoodb e_i3 e_i3b vddd vdd vss wt_lvlshift
@@ -32,41 +34,41 @@ xls_o_i2 d_o_i2 pgood pgoodb o_i2 o_i2b vddd vdd vss wt_lvlshift
 xls_o_i3 d_o_i3 pgood pgoodb o_i3 o_i3b vddd vdd vss wt_lvlshift
 xls_o_i4 d_o_i4 pgood pgoodb o_i4 o_i4b vddd vdd vss wt_lvlshift
 xls_o_fb d_o_fb pgood pgoodb o_fb o_fbb vddd vdd vss wt_lvlshift_closed
-xls_c0_e d_c0_e pgood pgoodb c0_e c0_eb vddd vdd vss wt_lvlshift
+xls_c0_e d_c0_e pgood pgoodb c0_e c0_eb vddd vdd vss wt_lvlshift_closed
 xls_c0_l d_c0_l pgood pgoodb c0_l c0_lb vddd vdd vss wt_lvlshift
 xls_c0_d d_c0_d pgood pgoodb c0_d c0_db vddd vdd vss wt_lvlshift
-xls_c1_e d_c1_e pgood pgoodb c1_e c1_eb vddd vdd vss wt_lvlshift
+xls_c1_e d_c1_e pgood pgoodb c1_e c1_eb vddd vdd vss wt_lvlshift_closed
 xls_c1_l d_c1_l pgood pgoodb c1_l c1_lb vddd vdd vss wt_lvlshift
 xls_c1_d d_c1_d pgood pgoodb c1_d c1_db vddd vdd vss wt_lvlshift
-xls_c2_e d_c2_e pgood pgoodb c2_e c2_eb vddd vdd vss wt_lvlshift
+xls_c2_e d_c2_e pgood pgoodb c2_e c2_eb vddd vdd vss wt_lvlshift_closed
 xls_c2_l d_c2_l pgood pgoodb c2_l c2_lb vddd vdd vss wt_lvlshift
 xls_c2_d d_c2_d pgood pgoodb c2_d c2_db vddd vdd vss wt_lvlshift
-xls_c3_e d_c3_e pgood pgoodb c3_e c3_eb vddd vdd vss wt_lvlshift
+xls_c3_e d_c3_e pgood pgoodb c3_e c3_eb vddd vdd vss wt_lvlshift_closed
 xls_c3_l d_c3_l pgood pgoodb c3_l c3_lb vddd vdd vss wt_lvlshift
 xls_c3_d d_c3_d pgood pgoodb c3_d c3_db vddd vdd vss wt_lvlshift
-xls_c4_e d_c4_e pgood pgoodb c4_e c4_eb vddd vdd vss wt_lvlshift
+xls_c4_e d_c4_e pgood pgoodb c4_e c4_eb vddd vdd vss wt_lvlshift_closed
 xls_c4_l d_c4_l pgood pgoodb c4_l c4_lb vddd vdd vss wt_lvlshift
 xls_c4_d d_c4_d pgood pgoodb c4_d c4_db vddd vdd vss wt_lvlshift
-xls_c5_e d_c5_e pgood pgoodb c5_e c5_eb vddd vdd vss wt_lvlshift
+xls_c5_e d_c5_e pgood pgoodb c5_e c5_eb vddd vdd vss wt_lvlshift_closed
 xls_c5_l d_c5_l pgood pgoodb c5_l c5_lb vddd vdd vss wt_lvlshift
 xls_c5_d d_c5_d pgood pgoodb c5_d c5_db vddd vdd vss wt_lvlshift
-xls_c6_e d_c6_e pgood pgoodb c6_e c6_eb vddd vdd vss wt_lvlshift
-xls_c7_e d_c7_e pgood pgoodb c7_e c7_eb vddd vdd vss wt_lvlshift
-xls_c8_e d_c8_e pgood pgoodb c8_e c8_eb vddd vdd vss wt_lvlshift
-xls_c9_e d_c9_e pgood pgoodb c9_e c9_eb vddd vdd vss wt_lvlshift
-xls_c10_e d_c10_e pgood pgoodb c10_e c10_eb vddd vdd vss wt_lvlshift
-xls_c11_e d_c11_e pgood pgoodb c11_e c11_eb vddd vdd vss wt_lvlshift
-xls_c12_e d_c12_e pgood pgoodb c12_e c12_eb vddd vdd vss wt_lvlshift
-xls_c13_e d_c13_e pgood pgoodb c13_e c13_eb vddd vdd vss wt_lvlshift
-xls_c14_e d_c14_e pgood pgoodb c14_e c14_eb vddd vdd vss wt_lvlshift
-xls_c15_e d_c15_e pgood pgoodb c15_e c15_eb vddd vdd vss wt_lvlshift
-xls_c16_e d_c16_e pgood pgoodb c16_e c16_eb vddd vdd vss wt_lvlshift
-xls_c17_e d_c17_e pgood pgoodb c17_e c17_eb vddd vdd vss wt_lvlshift
-xls_c18_e d_c18_e pgood pgoodb c18_e c18_eb vddd vdd vss wt_lvlshift
+xls_c6_e d_c6_e pgood pgoodb c6_e c6_eb vddd vdd vss wt_lvlshift_closed
+xls_c7_e d_c7_e pgood pgoodb c7_e c7_eb vddd vdd vss wt_lvlshift_closed
+xls_c8_e d_c8_e pgood pgoodb c8_e c8_eb vddd vdd vss wt_lvlshift_closed
+xls_c9_e d_c9_e pgood pgoodb c9_e c9_eb vddd vdd vss wt_lvlshift_closed
+xls_c10_e d_c10_e pgood pgoodb c10_e c10_eb vddd vdd vss wt_lvlshift_closed
+xls_c11_e d_c11_e pgood pgoodb c11_e c11_eb vddd vdd vss wt_lvlshift_closed
+xls_c12_e d_c12_e pgood pgoodb c12_e c12_eb vddd vdd vss wt_lvlshift_closed
+xls_c13_e d_c13_e pgood pgoodb c13_e c13_eb vddd vdd vss wt_lvlshift_closed
+xls_c14_e d_c14_e pgood pgoodb c14_e c14_eb vddd vdd vss wt_lvlshift_closed
+xls_c15_e d_c15_e pgood pgoodb c15_e c15_eb vddd vdd vss wt_lvlshift_closed
+xls_c16_e d_c16_e pgood pgoodb c16_e c16_eb vddd vdd vss wt_lvlshift_closed
+xls_c17_e d_c17_e pgood pgoodb c17_e c17_eb vddd vdd vss wt_lvlshift_closed
+xls_c18_e d_c18_e pgood pgoodb c18_e c18_eb vddd vdd vss wt_lvlshift_closed
 xls_ua d_ua pgood pgoodb ua uab vddd vdd vss wt_lvlshift
-xls_ra d_ra pgood pgoodb ra rab vddd vdd vss wt_lvlshift
+xls_ra d_ra pgood pgoodb ra rab vddd vdd vss wt_lvlshift_closed
 xls_ub d_ub pgood pgoodb ub ubb vddd vdd vss wt_lvlshift
-xls_rb d_rb pgood pgoodb rb rbb vddd vdd vss wt_lvlshift
+xls_rb d_rb pgood pgoodb rb rbb vddd vdd vss wt_lvlshift_closed
 xls_sr d_sr pgood pgoodb sr srb vddd vdd vss wt_lvlshift_closed
 xls_fast d_fast pgood pgoodb fast fastb vddd vdd vss wt_lvlshift
 
