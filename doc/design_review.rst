@@ -88,10 +88,10 @@ First review
      - vdd up with vddd absent: every cross-coupled shifter settles by mismatch and random
        switches join vin, vref and vout.
      - medium
-     - wt_pgood holds every shifter in its disabled state until vddd exceeds about 0.9 V: open,
-       with the pmos gate at vdd, except the element feedback and summer reset lines, which are
-       held closed so that each amplifier follows vref. The shifter is characterised at its own
-       worst case.
+     - wt_pgood holds every shifter at the reset state of its line until vddd exceeds about
+       0.9 V: lines that are closed in reset (CC early, Cf reset, element feedback, summer reset)
+       are held closed and all others open, so each amplifier follows vref and no switch joins
+       two driven nodes. The shifter is characterised at its own worst case.
      - Supply sequencing runs (vdd first, vddd first, joint ramp), outside CI and not run yet;
        lvlshift bench at sf, -40 C, 3.6 V, 1.08 V (doc/simulation-cost.md).
    * - 10

@@ -34,7 +34,7 @@ Every figure is from the transistor schematic in ngspice, with the phase generat
 CI_ROWS
 LONG_ROWS
 
-The channel powers up with every amplifier as a follower of vref. Until wt_pgood sees vddd above about 0.9 V, it holds the two element feedback switches and the summer's reset switch closed and every other switch open, which is also the amplifiers' reset state, so no amplifier runs open-loop and no switch joins two driven nodes. The input may be present before the supplies.
+The channel powers up in its reset state. Until wt_pgood sees vddd above about 0.9 V, every level shifter holds its line where reset puts it: the element feedback switches, the summer's reset switch, the CC early switches and the Cf reset switches closed, and every other switch open. Each amplifier is then a follower of vref, no amplifier runs open-loop, and no switch joins two driven nodes. With rst_n still low, no line moves when pgood rises.
 
 ## Simulation cost
 
