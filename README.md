@@ -24,15 +24,21 @@ The even element E stores x(n) and gives back x(n-3); the odd element O stores E
 
 ## Results
 
-Every figure is from the transistor schematic in ngspice, with the phase generator running from its RTL through d_cosim and the transistor level shifters. Nothing is drawn or extracted yet. Each figure names its run: "CI" is the `signoff run` of CI on this tree (table below), and "sim" is `signoff sim signoff/whisper_tap.toml BENCH --corner C` on this tree, or `make long BENCH=NAME CORNER=C` for the benches outside CI. What is not met or not run in CI stands in signoff/pending.
+Every figure is from the transistor schematic in ngspice, with the phase generator running from its RTL through d_cosim and the transistor level shifters. Nothing is drawn or extracted yet. Each figure names its run: "CI" is the `signoff run` of CI on this tree (table below), and "sim" is `signoff sim signoff/whisper_tap.toml BENCH --corner C` on this tree, or `make long BENCH=NAME CORNER=C` for the benches outside CI. What is not met or not run in CI stands in signoff/pending. Runs marked * were made on the design before every line that is closed in reset got the closed-while-disabled shifter. At that point only the element feedback and summer reset lines had it, and the 21 CC early and Cf reset shifters were plain wt_lvlshift, whose enabled edges differ by a few tens of picoseconds. Those runs are the best figures of their rows until the benches run again.
 
 | figure | tt | ss_cold | ff_hot | limit | run |
 | --- | --- | --- | --- | --- | --- |
 | ripple rejection, function bench | 64.14 dB | 67.70 dB | 62.39 dB | at least 40 dB | sim |
 | DC gain, function bench | -0.003 dB | +0.038 dB | -0.136 dB | | sim |
-| rejection at fs/8, fast | 64.24 dB | | | at least 40 dB (50 dB stretch at tt) | sim, 16.5 us record |
 CI_ROWS
-LONG_ROWS
+| DC gain, fast then slow mode in one transient | -0.010 / -0.011 dB | | | within 0.2 dB | long* |
+| rejection at fs/4, fast | 55.66 dB | | | at least 40 dB | long* |
+| rejection at fs/2, fast, worst of two phases | 59.52 dB | | | at least 40 dB | long*, 23 us record |
+| rejection at 7fs/8, fast | 59.67 dB | | | at least 40 dB | long*, 16.5 us record |
+| rejection at fs/8, slow | 87.78 dB | | | at least 40 dB (50 dB stretch) | long*, trapezoidal method |
+| rejection at fs/4, slow | 67.07 dB | | | at least 40 dB | long* |
+| THD, 2.0 Vpp at fs/64, 3.0 V | FIG_THD_TT | | | at most -60 dBc | long* |
+| output offset, no mismatch | +0.945 mV | | | within 8 mV at 3 sigma (stretch) | long* |
 
 The channel powers up in its reset state. Until wt_pgood sees vddd above about 0.9 V, every level shifter holds its line where reset puts it: the element feedback switches, the summer's reset switch, the CC early switches and the Cf reset switches closed, and every other switch open. Each amplifier is then a follower of vref, no amplifier runs open-loop, and no switch joins two driven nodes. With rst_n still low, no line moves when pgood rises.
 
