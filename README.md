@@ -28,25 +28,31 @@ Every figure is from the transistor schematic in ngspice, with the phase generat
 
 | figure | tt | ss_cold | ff_hot | limit | run |
 | --- | --- | --- | --- | --- | --- |
-| ripple rejection, function bench | 64.14 dB | 67.70 dB | 62.39 dB | at least 40 dB | sim |
-| DC gain, function bench | -0.003 dB | +0.038 dB | -0.136 dB | | sim |
-CI_ROWS
+| ripple rejection, function bench | 63.29 dB | 66.51 dB | 61.36 dB | at least 40 dB | CI |
+| DC gain, function bench | -0.008 dB | +0.038 dB | -0.140 dB | | CI |
+| rejection at fs/8, fast | 60.81 dB | 64.09 dB | 58.64 dB | at least 40 dB (50 dB stretch at tt) | CI |
+| rejection at fs/8, fast, 8 mismatch samples | 58.42 to 60.88 dB | | | at least 40 dB in each | CI |
+| worst phase margin, full bias | 66.6 deg | 68.3 deg | 63.0 deg | at least 55 deg | CI, ideal bias sources |
+| worst phase margin, quarter bias | 75.1 deg | 77.9 deg | 71.5 deg | at least 55 deg | CI, ideal bias sources |
+| output noise, estimate from .noise of each phase plus kT/C | 155 uVrms | 132 uVrms | 189 uVrms | at most 200 uVrms | CI |
+| bias settling after a 10 us ramp, fast and slow | 0 us | 0 us | 0 us | at most 5 us | CI, inside the band by the ramp's end |
+| wt_bias output, fast mode | 10.01 uA | 7.44 uA | 14.46 uA | | CI |
 | DC gain, fast then slow mode in one transient | -0.010 / -0.011 dB | | | within 0.2 dB | long* |
 | rejection at fs/4, fast | 55.66 dB | | | at least 40 dB | long* |
 | rejection at fs/2, fast, worst of two phases | 59.52 dB | | | at least 40 dB | long*, 23 us record |
 | rejection at 7fs/8, fast | 59.67 dB | | | at least 40 dB | long*, 16.5 us record |
 | rejection at fs/8, slow | 87.78 dB | | | at least 40 dB (50 dB stretch) | long*, trapezoidal method |
 | rejection at fs/4, slow | 67.07 dB | | | at least 40 dB | long* |
-| THD, 2.0 Vpp at fs/64, 3.0 V | FIG_THD_TT | | | at most -60 dBc | long* |
+| THD, 2.0 Vpp at fs/64, 3.0 V | -59.27 dBc | | | at most -60 dBc (unmet) | long* |
 | output offset, no mismatch | +0.945 mV | | | within 8 mV at 3 sigma (stretch) | long* |
 
 The channel powers up in its reset state. Until wt_pgood sees vddd above about 0.9 V, every level shifter holds its line where reset puts it: the element feedback switches, the summer's reset switch, the CC early switches and the Cf reset switches closed, and every other switch open. Each amplifier is then a follower of vref, no amplifier runs open-loop, and no switch joins two driven nodes. With rst_n still low, no line moves when pgood rises.
 
 ## Simulation cost
 
-A fast-mode channel run of 12.5 us (the function bench) takes about 1,310 CPU s and 25,000 timepoints on one thread, and a slow-mode rejection run of 45 us takes about 40 CPU minutes. That is well above the plan's 4 and 8 CPU minutes. doc/simulation-cost.md has the profile: 65% of the time is in the PSP model, and the six line-switching instants of each sample, where the 55 shifters and the switches they drive take 40 timepoints of four to five iterations each, set the count. CI therefore runs the function bench at three corners with its planted fault, rej_fs8_fast at three corners with its eight mismatch samples, and the block benches. The other channel benches are in benches/long_runs.toml.
+A fast-mode channel run of 12.5 us (the function bench) takes about 1,250 to 1,300 CPU s and 25,000 timepoints on one thread (CI), and a slow-mode rejection run of 45 us takes about 40 CPU minutes. That is well above the plan's 4 and 8 CPU minutes. doc/simulation-cost.md has the profile: 65% of the time is in the PSP model, and the six line-switching instants of each sample, where the 55 shifters and the switches they drive take 40 timepoints of four to five iterations each, set the count. CI therefore runs the function bench at three corners with its planted fault, rej_fs8_fast at three corners with its eight mismatch samples, and the block benches. The other channel benches are in benches/long_runs.toml.
 
-CI_TIME
+CI (.ci/run on a clean clone with an empty HOME, 8 cores) took 61.7 minutes of wall time on this tree: 46.6 minutes for the spec check's 26 runs, 13.7 minutes for the two planted faults (both caught), and the rest for installing and building. Its verdict is SIGNOFF OPEN, with every open row in signoff/pending.
 
 ## Tools
 

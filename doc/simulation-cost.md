@@ -60,4 +60,4 @@ A fast function run now takes about 1,310 CPU s under full load against the refe
 
 ## What runs in CI
 
-With one fast run at 22 to 26 CPU minutes, `signoff run` runs the function bench at three corners with its planted fault, rej_fs8_fast at three corners with its eight mismatch samples, and the block benches (pm, bias, noise). The other channel benches stay in benches/long_runs.toml, run with `make long BENCH=NAME CORNER=CORNER`, and their rows stand in signoff/pending with their best figures. The CI time is in README.
+With one fast run at 22 to 26 CPU minutes, `signoff run` runs the function bench at three corners with its planted fault, rej_fs8_fast at three corners with its eight mismatch samples, and the block benches (pm, bias, noise). The other channel benches stay in benches/long_runs.toml, run with `make long BENCH=NAME CORNER=CORNER`, and their rows stand in signoff/pending with their best figures. CI took 61.7 minutes on 8 cores (README).
