@@ -24,7 +24,7 @@ The even element E stores x(n) and gives back x(n-3); the odd element O stores E
 
 ## Results
 
-Every figure is from the transistor schematic in ngspice, with the phase generator running from its RTL through d_cosim and the transistor level shifters. Nothing is drawn or extracted yet. Each figure names its run: "CI" is the `signoff run` of CI on this tree (table below), and "sim" is `signoff sim signoff/whisper_tap.toml BENCH --corner C` on this tree, or `make long BENCH=NAME CORNER=C` for the benches outside CI. What is not met or not run in CI stands in signoff/pending. Runs marked * were made on the design before every line that is closed in reset got the closed-while-disabled shifter. At that point only the element feedback and summer reset lines had it, and the 21 CC early and Cf reset shifters were plain wt_lvlshift, whose enabled edges differ by a few tens of picoseconds. Those runs are the best figures of their rows until the benches run again.
+Every figure is from the transistor schematic in ngspice, with the phase generator running from its RTL through d_cosim and the transistor level shifters. Nothing is drawn or extracted yet. Each figure names its run: "CI" is the `signoff run` of CI on this tree (its time is below), and "long" is `make long BENCH=NAME CORNER=tt`, which runs a bench outside CI. What is not met or not run in CI stands in signoff/pending. Runs marked * were made on the design before every line that is closed in reset got the closed-while-disabled shifter. At that point only the element feedback and summer reset lines had it, and the 21 CC early and Cf reset shifters were plain wt_lvlshift, whose enabled edges differ by a few tens of picoseconds. Those runs are the best figures of their rows until the benches run again.
 
 | figure | tt | ss_cold | ff_hot | limit | run |
 | --- | --- | --- | --- | --- | --- |
@@ -52,7 +52,7 @@ The channel powers up in its reset state. Until wt_pgood sees vddd above about 0
 
 A fast-mode channel run of 12.5 us (the function bench) takes about 1,250 to 1,300 CPU s and 25,000 timepoints on one thread (CI), and a slow-mode rejection run of 45 us takes about 40 CPU minutes. That is well above the plan's 4 and 8 CPU minutes. doc/simulation-cost.md has the profile: 65% of the time is in the PSP model, and the six line-switching instants of each sample, where the 55 shifters and the switches they drive take 40 timepoints of four to five iterations each, set the count. CI therefore runs the function bench at three corners with its planted fault, rej_fs8_fast at three corners with its eight mismatch samples, and the block benches. The other channel benches are in benches/long_runs.toml.
 
-CI (.ci/run on a clean clone with an empty HOME, 8 cores) took 61.7 minutes of wall time on this tree: 46.6 minutes for the spec check's 26 runs, 13.7 minutes for the two planted faults (both caught), and the rest for installing and building. Its verdict is SIGNOFF OPEN, with every open row in signoff/pending.
+CI (.ci/run on a clean clone with an empty HOME, 8 cores) took 61.7 minutes of wall time on this tree: 46.6 minutes for the spec check's 23 runs, 13.7 minutes for the two planted faults (both caught), and the rest for installing and building. Its verdict is SIGNOFF OPEN, with every open row in signoff/pending.
 
 ## Tools
 
