@@ -7,9 +7,20 @@
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
 vddd vddd 0 pwl(0 0 {ramp} {vddd})
 
-* FAST MODE (mode follows vdd)
-vmodefast modefast_source 0 pwl(0 0 {ramp} {vdd})
-rmodefast modefast_source modefast 1k
+* MODE LINE AS IN THE CHANNEL
+* The phase generator's fast line reaches wt_bias through a wt_lvlshift that wt_pgood enables on the
+* vddd ramp, so a fast-mode bias starts at quarter current and steps to full when pgood rises.
+xpgood vddd pgood pgoodb vdd 0 wt_pgood
+vfastline fastline_source 0 pwl(0 0 {ramp} {vddd})
+rfastline fastline_source fastline 1k
+xlsfast fastline pgood pgoodb modefast modefastb vddd vdd 0 wt_lvlshift
+vslowline slowline_source 0 0
+rslowline slowline_source slowline 1k
+xlsslow slowline pgood pgoodb modeslow modeslowb vddd vdd 0 wt_lvlshift
+xwiremodefast modefast 0 cparasitic c=50f
+xwiremodeslow modeslow 0 cparasitic c=50f
+
+* FAST MODE
 vsupplyfast vdd vddfast 0
 xbiasfast modefast if1 if2 if3 vddfast 0 wt_bias
 
@@ -33,9 +44,7 @@ clf1 of1 0 1p
 clf2 of2 0 1p
 clf3 of3 0 1p
 
-* SLOW MODE (mode held at 0)
-vmodeslow modeslow_source 0 0
-rmodeslow modeslow_source modeslow 1k
+* SLOW MODE
 vsupplyslow vdd vddslow 0
 xbiasslow modeslow is1 is2 is3 vddslow 0 wt_bias
 
@@ -61,7 +70,7 @@ cls3 os3 0 1p
 
 .control
 set num_threads=1
-save vsupplyfast#branch vsupplyslow#branch vifast1#branch vifast2#branch vifast3#branch vislow1#branch vislow2#branch vislow3#branch vafast1#branch vafast2#branch vafast3#branch vaslow1#branch vaslow2#branch vaslow3#branch
+save v(xbiasfast.kick) v(xbiasslow.kick) v(modefast) v(pgood) vsupplyfast#branch vsupplyslow#branch vifast1#branch vifast2#branch vifast3#branch vislow1#branch vislow2#branch vislow3#branch vafast1#branch vafast2#branch vafast3#branch vaslow1#branch vaslow2#branch vaslow3#branch
 tran 5n 40u 0 10n
 
 * LAST ENTRY INTO THE 2% BAND
@@ -96,6 +105,33 @@ foreach mode fast slow
   meas tran supply_final avg i(vsupply$mode) from=39u to=40u
   let total_ua = supply_final * 1e6
   echo "bias_total_{$mode}_ua = $&total_ua"
+end
+
+* SETTING AND START-UP CHECKS
+* Fast mode must give four times the slow current within 10%, and the start-up device must be off
+* (its gate under 0.1 V) once the bias runs; otherwise neither mode counts as settled.
+meas tran kick_final_fast avg v(xbiasfast.kick) from=39u to=40u
+meas tran kick_final_slow avg v(xbiasslow.kick) from=39u to=40u
+echo "startup_kick_fast_v = $&kick_final_fast"
+echo "startup_kick_slow_v = $&kick_final_slow"
+let worst_ratio = 4
+foreach amp 1 2 3
+  meas tran fast_final_$amp avg i(vifast$amp) from=39u to=40u
+  meas tran slow_final_$amp avg i(vislow$amp) from=39u to=40u
+  let ratio_$amp = fast_final_$amp / slow_final_$amp
+  if abs(ratio_$amp - 4) gt abs(worst_ratio - 4)
+    let worst_ratio = ratio_$amp
+  end
+end
+echo "mode_ratio = $&worst_ratio"
+let setting_ok = abs(worst_ratio - 4) le 0.4
+let startup_off = (kick_final_fast lt 0.1) and (kick_final_slow lt 0.1)
+let checks_ok = setting_ok and startup_off
+echo "setting_checks_pass = $&checks_ok"
+let window_us = window * 1e6
+if checks_ok eq 0
+  echo "settle_fast_us = $&window_us"
+  echo "settle_slow_us = $&window_us"
 end
 .endc
 .end

@@ -58,14 +58,15 @@ meas tran tin_rise when v(in)=v(halfd) rise=1 from=15n
 meas tran tin_fall when v(in)=v(halfd) fall=1 from=55n
 let result = 0
 foreach load s l
-  meas tran tout_rise when v(out$load)=v(half) rise=1 from=15n
-  meas tran toutb_fall when v(outb$load)=v(half) fall=1 from=15n
-  meas tran tout_fall when v(out$load)=v(half) fall=1 from=55n
-  meas tran toutb_rise when v(outb$load)=v(half) rise=1 from=55n
-  let rise_$load = (tout_rise - tin_rise)*1e9
-  let fallb_$load = (toutb_fall - tin_rise)*1e9
-  let fall_$load = (tout_fall - tin_fall)*1e9
-  let riseb_$load = (toutb_rise - tin_fall)*1e9
+  * one name a load, so that a failed measurement leaves no value from the other load
+  meas tran tout_rise_$load when v(out$load)=v(half) rise=1 from=15n
+  meas tran toutb_fall_$load when v(outb$load)=v(half) fall=1 from=15n
+  meas tran tout_fall_$load when v(out$load)=v(half) fall=1 from=55n
+  meas tran toutb_rise_$load when v(outb$load)=v(half) rise=1 from=55n
+  let rise_$load = (tout_rise_$load - tin_rise)*1e9
+  let fallb_$load = (toutb_fall_$load - tin_rise)*1e9
+  let fall_$load = (tout_fall_$load - tin_fall)*1e9
+  let riseb_$load = (toutb_rise_$load - tin_fall)*1e9
 end
 echo "delay_out_rise_small_ns = $&rise_s"
 echo "delay_outb_fall_small_ns = $&fallb_s"

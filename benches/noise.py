@@ -9,7 +9,6 @@ from pathlib import Path
 ROOT = Path.cwd()
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 BOLTZMANN = 1.380649e-23
-CMIM = 1.5e-15          # F per um2
 IBIAS_FULL = 10e-6
 FREQ_START = 1e3
 FREQ_REFERENCE = 1e6    # mid-band point for the closed-loop gain
@@ -33,29 +32,39 @@ class BenchError(Exception):
     pass
 
 
-def spice_number(text):
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-    match = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)", text.strip().lower())
-    if not match:
-        raise BenchError(f"cannot read the number {text!r}")
-    return float(match.group(1)) * scale.get(match.group(2), 1.0)
-
-
-def cmim_caps(cell):
-    caps = {}
+def cmim_sizes(cell):
+    sizes = {}
     for line in (ROOT / "cells" / f"{cell}.sp").read_text().splitlines():
         fields = line.split("$")[0].split()
         if len(fields) >= 4 and fields[3] == "cap_cmim":
             params = dict(field.split("=", 1) for field in fields[4:] if "=" in field)
-            width = spice_number(params["w"]) * 1e6
-            length = spice_number(params["l"]) * 1e6
-            caps[fields[0]] = width * length * CMIM
-    return caps
+            sizes[fields[0]] = (params["w"], params["l"])
+    return sizes
+
+
+def corner_capacitance(sizes):
+    """Capacitance of each cap_cmim size at this corner, from an ac run of the corner's models."""
+    distinct = sorted(set(sizes.values()))
+    lines = []
+    for index, (width, length) in enumerate(distinct):
+        lines += [f"vc{index} c{index} 0 dc 0 ac 1", f"xc{index} c{index} 0 cap_cmim w={width} l={length}"]
+    lines += [".control", "set num_threads=1", "ac lin 1 1meg 1meg"]
+    for index in range(len(distinct)):
+        lines += [f"let cap = mag(i(vc{index}))/(2*pi*1e6)", f'echo "cap_{index}_f = $&cap"']
+    lines.append(".endc")
+    _, log = run_ngspice("capacitors", "\n".join(lines) + "\n")
+    values = {}
+    for index, size in enumerate(distinct):
+        found = re.findall(rf"^cap_{index}_f = (\S+)", log, re.M)
+        if len(found) != 1:
+            raise BenchError(f"no capacitance printed for cap_cmim {size}")
+        values[size] = float(found[0])
+    return {name: values[size] for name, size in sizes.items()}
 
 
 def capacitors():
-    bank = cmim_caps("wt_delay_bank")
-    summer = cmim_caps("wt_summer")
+    bank = corner_capacitance(cmim_sizes("wt_delay_bank"))
+    summer = corner_capacitance(cmim_sizes("wt_summer"))
     storage = [value for name, value in bank.items() if name.startswith("xcs")]
     units = [value for name, value in summer.items() if name.startswith("xcu")]
     feedback_a = sum(value for name, value in summer.items() if name.startswith("xcfa"))
@@ -158,13 +167,14 @@ wrdata {name}_gain.txt mag(v(loop))
     stop = 10 * closed_loop
     if stop > SWEEP_STOP:
         raise BenchError(f"{name}: ten times the bandwidth is beyond the sweep")
-    power = {}
+    power, share = {}, {}
     for kind in outputs:
         density = read_columns(folder / f"{name}_{kind}.txt")
         if any(not math.isfinite(value) or value <= 0 for _, value in density):
             raise BenchError(f"{name}: noise density not finite and positive")
-        power[kind] = integrate(density, stop)
-    return closed_loop, power
+        power[kind] = integrate(density, SWEEP_STOP)
+        share[kind] = 1 - integrate(density, stop) / power[kind]
+    return closed_loop, power, share
 
 
 def switch_check(kt):
@@ -201,11 +211,14 @@ def main():
     # each phase at full bias
     power = {}
     for name in PHASES:
-        closed_loop, results = phase_noise(name)
-        power[name] = results.get("frozen", results["density"])
-        print(f"* phase {name}: closed-loop bandwidth and output noise to ten times it")
+        closed_loop, results, share = phase_noise(name)
+        kind = "frozen" if "frozen" in results else "density"
+        power[name] = results[kind]
+        print(f"* phase {name}: closed-loop bandwidth, output noise from 1 kHz to 10 GHz, and the share "
+              f"of its power above ten times the bandwidth")
         print(f"bw_{name}_mhz = {closed_loop / 1e6:.3f}")
         print(f"out_{name}_uvrms = {math.sqrt(results['density']) * 1e6:.2f}")
+        print(f"above_10bw_{name}_pct = {100 * share[kind]:.2f}")
 
     # terms referred to vout
     write = kt / storage + power["write"]
@@ -223,8 +236,10 @@ def main():
     total = math.sqrt(sum(terms.values())) * 1e6
     if not math.isfinite(total) or total <= 0:
         raise BenchError("total noise is not a positive number")
-    print("* ESTIMATE: .noise of each phase integrated from 1 kHz to ten times its closed-loop "
-          "bandwidth, plus kT/C, summed as power. ngspice has no periodic noise analysis.")
+    print(f"* capacitances at this corner: storage {storage * 1e15:.1f} fF, unit {unit * 1e15:.1f} fF, "
+          f"Cf {feedback * 1e15:.1f} fF")
+    print("* ESTIMATE: .noise of each phase integrated from 1 kHz (the band's lower edge here) to "
+          "10 GHz, plus kT/C, summed as power. ngspice has no periodic noise analysis.")
     print(f"noise_uvrms = {total:.2f}")
 
 

@@ -27,9 +27,10 @@ First review
      - high
      - 32 MHz clock. The output bank is clock-gated (sg13g2_lgcp_1) to the three ticks a phase
        on which a line can change. Lines with the same waveform share a flop and a shifter.
-     - idd bench, both modes, with the phase generator as its Yosys netlist of the kit's
-       standard cells at transistor level; the vddd part is printed on its own. Outside CI,
-       and it stops at the first line edge after reset, so it has no figure yet.
+     - idd command bench, outside CI: one frame after valid rises in each mode, the channel
+       with the d_cosim phase generator plus the standard-cell phase generator at transistor
+       level in a deck of its own. The channel part gives 1.817 mA fast at tt; the standard-cell
+       part stops with a timestep too small under gear and trap, so the row has no total yet.
    * - 2
      - Summer in hold (Cf alone in the loop, beta about 0.9, 2 pF on vout) had 50 to 52 degrees
        with an amplifier sized for 62 degrees in its sum phase, and no bench covered it.
@@ -41,9 +42,11 @@ First review
      - ff_hot, fast mode: the summer's own noise in hold and the element terms reach 177 to
        205 uVrms against 200.
      - high
-     - wt_amp input noise at most 10 nV/rtHz at 125 C. Each phase's .noise is integrated to ten
-       times its closed-loop bandwidth, and the terms are printed one by one.
-     - noise command bench at every corner, term by term; labelled an estimate.
+     - wt_amp input noise at most 10 nV/rtHz at 125 C. Each phase's .noise is integrated to
+       the sweep's end (10 GHz), with the share above ten times its closed-loop bandwidth
+       printed, and the kT/C terms take the corner's own cap_cmim values.
+     - noise command bench at every corner, term by term; labelled an estimate. Integrated to
+       the sweep's end it gives 216 uVrms at ff_hot, so the row is open (signoff/pending).
    * - 4
      - thd at ff_hot and 3.0 V: the constant-gm bias grows every overdrive, so an output stage
        sized at ss_cold enters triode 0.5 V from a rail. vin could reach vref +/- 1.3 V.
@@ -151,11 +154,13 @@ Second review
      - A tone at exactly fs/2 can be sampled at its zero crossings, so dividing by the known
        amplitude reports a very high rejection.
      - high
-     - The fs/2 benches run the tone twice, 90 degrees apart, combine both into the worst-phase
-       amplitude, and fail unless the sampled input amplitude is 0.5 V within 2 %.
-     - Measurement tests (zero-crossing record fails, two-phase record gives the worst phase);
-       rej_fs2_fast and rej_fs2_slow, outside CI. The third phase that separates a fixed
-       pattern of the rotation is not built yet.
+     - The fs/2 and fs/4 benches run the tone three times, at 0, 90 and 180 degrees, all read
+       at the same offset into their segments. The fixed pattern of the switch sequence and
+       the tone's residual are separated and the rejection is taken for their sum. The run
+       fails unless the sampled input amplitude is 0.5 V within 2 %.
+     - Measurement tests: a zero-crossing record and a one-phase fs/2 record fail, three-phase
+       records at fs/2 and fs/4 give the known tone residual and pattern. rej_fs2_* and
+       rej_fs4_* run outside CI and have not run with three phases yet.
    * - 16
      - In reset all 20 CCs hang on X while the reset switch closes the summer's loop, a case
        that pm did not cover.

@@ -41,13 +41,33 @@ class Run:
         # the newest tap of each read is the last sample taken half a tick or more before it
         self.newest = np.searchsorted(self.instants, self.reads - TICK / 2) - 1
 
-    def record(self, segment, count):
-        """The last `count` reads whose eight taps all lie in the segment, with their inputs."""
+    def settled(self, segment):
+        """Reads whose eight taps all lie in the segment, and the segment's first sample."""
+        where = np.nonzero(self.segments == segment)[0]
+        if where.size == 0:
+            raise RecordError(f"segment {segment} is not in the record")
         chosen = [index for index, newest in enumerate(self.newest)
                   if newest >= TAPS - 1 and np.all(self.segments[newest - TAPS + 1:newest + 1] == segment)]
+        return chosen, where[0]
+
+    def last_offset(self, segment, count):
+        """Offset from the segment's first sample of the latest run of `count` settled reads."""
+        chosen, start = self.settled(segment)
+        if not chosen:
+            raise RecordError(f"segment {segment} has no settled read")
+        return self.newest[chosen[-1]] - start - count + 1
+
+    def record(self, segment, count, offset=None):
+        """`count` consecutive settled reads of the segment with their inputs: the last ones, or
+        those whose newest samples start `offset` samples into the segment."""
+        chosen, start = self.settled(segment)
+        if offset is not None:
+            chosen = [index for index in chosen if self.newest[index] - start >= offset][:count]
         if len(chosen) < count:
             raise RecordError(f"segment {segment} has {len(chosen)} settled reads, {count} needed")
         chosen = chosen[-count:]
+        if np.any(np.diff(self.newest[chosen]) != 1):
+            raise RecordError(f"segment {segment}: the reads skip or repeat a sample")
         first = self.newest[chosen[0]]
         inputs = self.inputs[first:first + count]
         if inputs.size < count or np.any(self.segments[first:first + count] != segment):
@@ -82,9 +102,14 @@ def dc_gain(args):
 def rejection(args):
     for path in args.waves:
         run = Run(path)
-        # a tone at fs/2 runs at two phases, segments 3 and 4; any other tone is segment 3 alone
-        phases = (3, 4) if 2 * args.cycles == args.length else (3,)
-        tones = [run.record(segment, args.length) for segment in phases]
+        # Tones at fs/2 and fs/4 run at 0, 90 and 180 degrees (segments 3 to 5), so that a fixed
+        # pattern of the switch sequence is told from the tone's residual; other tones run once.
+        nyquist = 2 * args.cycles == args.length
+        phases = (3, 4, 5) if nyquist or 4 * args.cycles == args.length else (3,)
+        # Every phase is read at the same offset into its segment, because at fs/2 a record that
+        # starts one sample later turns the tone by 180 degrees.
+        offset = min(run.last_offset(segment, args.length) for segment in phases) if len(phases) > 1 else None
+        tones = [run.record(segment, args.length, offset) for segment in phases]
 
         # the DC level before the tone and the tone's own mean give the gain
         x1, y1, _ = run.record(1, 2)
@@ -92,16 +117,23 @@ def rejection(args):
         tone_mean_out = np.mean([tone[1].mean() for tone in tones])
         gain = spectrum.dc_gain((x1.mean(), tone_mean_in), (y1.mean(), tone_mean_out))
 
-        input_amplitudes = [spectrum.amplitude(tone[0], args.cycles) for tone in tones]
-        output_amplitudes = [spectrum.amplitude(tone[1], args.cycles) for tone in tones]
-        input_amplitude = spectrum.quadrature_amplitude(*input_amplitudes, *([0.0] * (2 - len(tones))))
-        output_amplitude = spectrum.quadrature_amplitude(*output_amplitudes, *([0.0] * (2 - len(tones))))
+        if len(phases) == 3:
+            inputs = [spectrum.bin_value(tone[0], args.cycles) for tone in tones]
+            outputs = [spectrum.bin_value(tone[1], args.cycles) for tone in tones]
+            input_amplitude, _ = spectrum.tone_and_pattern(inputs, nyquist)
+            residual, pattern = spectrum.tone_and_pattern(outputs, nyquist)
+        else:
+            input_amplitude = spectrum.amplitude(tones[0][0], args.cycles)
+            residual, pattern = spectrum.amplitude(tones[0][1], args.cycles), 0.0
         if abs(input_amplitude - args.amplitude) > 0.02 * args.amplitude:
             raise RecordError(f"{path}: sampled input amplitude {input_amplitude:.4f} V, "
                               f"expected {args.amplitude} V")
         print(f"gain_db = {spectrum.db(gain):.4f}")
         print(f"input_amplitude_v = {input_amplitude:.5f}")
-        print(f"rejection_db = {spectrum.rejection_db(gain, input_amplitude, output_amplitude):.3f}")
+        if len(phases) == 3:
+            print(f"tone_residual_uv = {1e6 * residual:.2f}")
+            print(f"fixed_pattern_uv = {1e6 * pattern:.2f}")
+        print(f"rejection_db = {spectrum.rejection_db(gain, input_amplitude, residual + pattern):.3f}")
 
 
 def offset(args):
@@ -137,7 +169,11 @@ def stats(args):
 
 def thd(args):
     for path in args.waves:
-        _, outputs, _ = Run(path).record(1, args.length)
+        inputs, outputs, _ = Run(path).record(1, args.length)
+        sampled = spectrum.amplitude(inputs, args.cycles)
+        if abs(sampled - args.amplitude) > 0.02 * args.amplitude:
+            raise RecordError(f"{path}: sampled input amplitude {sampled:.4f} V, expected {args.amplitude} V")
+        print(f"input_amplitude_v = {sampled:.5f}")
         print(f"thd_dbc = {spectrum.thd_dbc(outputs, args.cycles):.3f}")
 
 
@@ -158,6 +194,7 @@ def main(argv=None):
         if name == "thd":
             command.add_argument("--cycles", type=int, default=1)
             command.add_argument("--length", type=int, default=64)
+            command.add_argument("--amplitude", type=float, required=True, help="sine peak, volts")
     args = parser.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     args.waves = [folder / path for path in args.waves]

@@ -44,23 +44,60 @@ def test_notch_of_known_depth(records, capsys):
     assert result["input_amplitude_v"] == pytest.approx(0.5, rel=1e-4)
 
 
-def test_second_phase_is_read_only_at_nyquist(records, capsys):
+def test_second_phase_is_read_only_at_fs2_and_fs4(records, capsys):
     result = figures(capsys, ["rejection", str(records / "notch_fs8_second_phase.txt"), "--cycles", "2", "--amplitude", "0.5"])
     assert result["rejection_db"] == pytest.approx(46.0, abs=0.01)
 
 
-def test_nyquist_takes_the_worst_phase(records, capsys):
-    result = figures(capsys, ["rejection", str(records / "nyquist_two_phase.txt"), "--cycles", "8", "--amplitude", "0.5"])
-    worst = -10 * math.log10(10 ** (-43 / 10) + 10 ** (-50 / 10))
+def test_nyquist_takes_the_worst_phase_and_the_pattern(records, capsys):
+    result = figures(capsys, ["rejection", str(records / "nyquist_three_phase.txt"), "--cycles", "8", "--amplitude", "0.5"])
+    worst = -20 * math.log10(math.hypot(10 ** (-43 / 20), 10 ** (-50 / 20)) + 10 ** (-55 / 20))
     assert result["rejection_db"] == pytest.approx(worst, abs=0.01)
+    assert result["fixed_pattern_uv"] == pytest.approx(0.5e6 * 10 ** (-55 / 20), rel=1e-3)
+    assert result["input_amplitude_v"] == pytest.approx(0.5, rel=1e-4)
+
+
+def test_quarter_rate_adds_the_pattern(records, capsys):
+    result = figures(capsys, ["rejection", str(records / "quarter_three_phase.txt"), "--cycles", "4", "--amplitude", "0.5"])
+    assert result["rejection_db"] == pytest.approx(-20 * math.log10(10 ** (-47 / 20) + 10 ** (-52 / 20)), abs=0.01)
+    assert result["tone_residual_uv"] == pytest.approx(0.5e6 * 10 ** (-47 / 20), rel=1e-3)
 
 
 def test_nyquist_at_zero_crossings_fails(records):
     assert post.main(["rejection", str(records / "nyquist_zero_phase.txt"), "--cycles", "8", "--amplitude", "0.5"]) == 1
 
 
-def test_nyquist_needs_two_phases(records):
+def test_nyquist_of_one_phase_fails(records):
+    assert post.main(["rejection", str(records / "nyquist_one_phase.txt"), "--cycles", "8", "--amplitude", "0.5"]) == 1
+
+
+def test_nyquist_needs_three_phases(records):
     assert post.main(["rejection", str(records / "notch_fs8.txt"), "--cycles", "8", "--amplitude", "0.5"]) == 1
+
+
+def test_shortest_tone_segment_reads_its_last_sixteen(records, capsys):
+    # the step residual of samples 7 to 22 of the segment, 10 being its first sample
+    n = np.arange(17, 33)
+    residual = 0.02 * 0.5 ** (n - 10)
+    expected = 20 * math.log10(0.5 / spectrum.amplitude(residual, 2))
+    result = figures(capsys, ["rejection", str(records / "step_23.txt"), "--cycles", "2", "--amplitude", "0.5"])
+    assert result["rejection_db"] == pytest.approx(expected, abs=0.01)
+
+
+def test_tone_segment_one_sample_short_fails(records):
+    assert post.main(["rejection", str(records / "step_22.txt"), "--cycles", "2", "--amplitude", "0.5"]) == 1
+
+
+def test_skipped_read_fails(records):
+    assert post.main(["rejection", str(records / "skipped_read.txt"), "--cycles", "2", "--amplitude", "0.5"]) == 1
+
+
+def test_each_read_pairs_with_the_sample_before_it(records):
+    run = post.Run(records / "ramp.txt")
+    assert list(run.newest[:4]) == [0, 1, 2, 3]
+    for read, newest in enumerate(run.newest):
+        if newest >= 7:
+            assert run.outputs[read] == pytest.approx(run.inputs[newest - 7:newest + 1].mean(), abs=1e-6)
 
 
 def test_swapped_tone_fails(records):
@@ -72,6 +109,21 @@ def test_worst_of_unequal_tones(records, capsys, name):
     result = figures(capsys, ["function", str(records / name)])
     assert result["ripple_rejection_db"] == pytest.approx(41.0, abs=0.01)
     assert result["dc_gain_db"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_tone_under_the_floor_is_left_out(records, capsys):
+    under = figures(capsys, ["function", str(records / "ripple_under_floor.txt")])
+    assert under["ripple_rejection_db"] == pytest.approx(50.0, abs=0.01)
+    over = figures(capsys, ["function", str(records / "ripple_over_floor.txt")])
+    assert over["ripple_rejection_db"] == pytest.approx(60.0 + 20 * math.log10(0.012), abs=0.01)
+
+
+def test_floor_in_both_orders():
+    n = np.arange(16)
+    inputs = np.sin(2 * np.pi * 2 * n / 16) + 0.008 * np.sin(2 * np.pi * 6 * n / 16)
+    outputs = 1e-3 * np.sin(2 * np.pi * 2 * n / 16) + 1e-3 * np.sin(2 * np.pi * 6 * n / 16)
+    for bins in ([2, 6], [6, 2]):
+        assert spectrum.worst_rejection_db(1.0, inputs, outputs, bins) == pytest.approx(60.0, abs=1e-6)
 
 
 def test_worst_rejection_in_both_orders():
@@ -86,12 +138,24 @@ def test_worst_rejection_in_both_orders():
 
 
 def test_thd(records, capsys):
-    clean = figures(capsys, ["thd", str(records / "thd_sine.txt")])
+    clean = figures(capsys, ["thd", str(records / "thd_sine.txt"), "--amplitude", "1.0"])
     assert clean["thd_dbc"] < -150
-    distorted = figures(capsys, ["thd", str(records / "thd_distorted.txt")])
+    assert clean["input_amplitude_v"] == pytest.approx(1.0, rel=1e-4)
+    distorted = figures(capsys, ["thd", str(records / "thd_distorted.txt"), "--amplitude", "1.0"])
     fundamental = math.sin(8 * math.pi / 64) / (8 * math.sin(math.pi / 64))
     expected = 10 * math.log10(10 ** (-6.2) + 10 ** (-6.6)) - 20 * math.log10(fundamental)
     assert distorted["thd_dbc"] == pytest.approx(expected, abs=0.01)
+
+
+def test_thd_counts_the_nyquist_bin(records, capsys):
+    fundamental = math.sin(8 * math.pi / 64) / (8 * math.sin(math.pi / 64))
+    result = figures(capsys, ["thd", str(records / "thd_nyquist.txt"), "--amplitude", "1.0"])
+    assert result["thd_dbc"] == pytest.approx(20 * math.log10(1e-3 / fundamental), abs=0.01)
+
+
+@pytest.mark.parametrize("name, amplitude", [("thd_small_sine.txt", "1.0"), ("thd_sine.txt", "0.5")])
+def test_thd_of_the_wrong_amplitude_fails(records, name, amplitude):
+    assert post.main(["thd", str(records / name), "--amplitude", amplitude]) == 1
 
 
 def test_dc_gain_of_both_modes(records, capsys):
@@ -116,7 +180,7 @@ def test_dc_gain(records, capsys):
         20 * math.log10(0.98), abs=1e-4)
 
 
-@pytest.mark.parametrize("name", ["truncated.txt", "garbled.txt", "absent.txt"])
+@pytest.mark.parametrize("name", ["truncated.txt", "garbled.txt", "nan_row.txt", "absent.txt"])
 def test_broken_record_fails(records, name):
     assert post.main(["dc_gain", str(records / name)]) == 1
 

@@ -70,19 +70,50 @@ def write_all(folder):
     record(folder, "notch_fs8.txt", before_tone + [(3, 24, tone(0.5, 2))], gain=0.98,
            residual=lambda s, n: (s == 3) * 0.98 * 0.5 * 10 ** (-depth / 20) * math.cos(2 * math.pi * n / 8))
 
-    # fs/2 at 30 and 120 degrees, residual 43 dB in phase and 50 dB in quadrature
+    # fs/2 at 30, 120 and 210 degrees: residual 43 dB in phase and 50 dB in quadrature, and a
+    # fixed pattern 55 dB down that every run carries
+    phases = {3: 30, 4: 120, 5: 210}
     def nyquist(s, n):
-        phase = math.radians(30 if s == 3 else 120)
-        return (s >= 3) * 0.5 * (-1) ** n * (10 ** (-43 / 20) * math.sin(phase) + 10 ** (-50 / 20) * math.cos(phase))
-    record(folder, "nyquist_two_phase.txt", before_tone + [(3, 24, tone(0.5, 8, math.radians(30))),
-                                          (4, 24, tone(0.5, 8, math.radians(120)))], residual=nyquist)
+        if s < 3:
+            return 0.0
+        phase = math.radians(phases[s])
+        return 0.5 * (-1) ** n * (10 ** (-43 / 20) * math.sin(phase) + 10 ** (-50 / 20) * math.cos(phase)
+                                  + 10 ** (-55 / 20))
+    record(folder, "nyquist_three_phase.txt", before_tone + [(s, 24, tone(0.5, 8, math.radians(phases[s])))
+                                                             for s in (3, 4, 5)], residual=nyquist)
+    record(folder, "nyquist_one_phase.txt", before_tone + [(3, 24, tone(0.5, 8, math.radians(30)))],
+           residual=nyquist)
 
-    # an fs/8 run that goes on past the start of a second phase, which only fs/2 reads
+    # fs/4 at 30, 120 and 210 degrees: residual 47 dB down turning with the tone, and a fixed
+    # pattern of the tap rotation 52 dB down
+    def quarter(s, n):
+        if s < 3:
+            return 0.0
+        phase = math.radians(phases[s])
+        return 0.5 * (10 ** (-47 / 20) * math.sin(2 * math.pi * n / 4 + phase + 0.4)
+                      + 10 ** (-52 / 20) * math.cos(2 * math.pi * n / 4 + 1.1))
+    record(folder, "quarter_three_phase.txt", before_tone + [(s, 24, tone(0.5, 4, math.radians(phases[s])))
+                                                             for s in (3, 4, 5)], residual=quarter)
+
+    # a tone segment of exactly 16 + 7 samples after the DC level, with a step residual that halves
+    # every sample, and the same segment one sample short; a level follows so the last sample is read
+    def step(s, n):
+        return (s == 3) * 0.02 * 0.5 ** (n - 10)
+    for name, count in (("step_23.txt", 23), ("step_22.txt", 22)):
+        record(folder, name, before_tone + [(3, count, tone(0.5, 2)), (6, 2, level(VREF))], residual=step)
+
+    # a read missing in the middle of the tone
+    record(folder, "skipped_read.txt", before_tone + [(3, 30, tone(0.5, 2))], gap=[33])
+
+    # a ramp, to pair each read with its input samples
+    record(folder, "ramp.txt", [(1, 20, lambda t: VREF + 2e4 * t)])
+
+    # an fs/8 run that goes on past the start of a second phase, which only fs/2 and fs/4 read
     record(folder, "notch_fs8_second_phase.txt", before_tone + [(3, 24, tone(0.5, 2)), (4, 6, tone(0.5, 2, math.pi / 2))],
            gain=0.98, residual=lambda s, n: (s == 3) * 0.98 * 0.5 * 10 ** (-depth / 20) * math.cos(2 * math.pi * n / 8))
 
     # fs/2 sampled at its zero crossings: no input amplitude to measure against
-    record(folder, "nyquist_zero_phase.txt", before_tone + [(3, 24, tone(0.5, 8, 0.0)), (4, 24, tone(0.5, 8, 0.0))])
+    record(folder, "nyquist_zero_phase.txt", before_tone + [(s, 24, tone(0.5, 8, 0.0)) for s in (3, 4, 5)])
 
     # both modes in one record: the levels again as segments 3 and 4
     record(folder, "two_modes.txt", dc + [(3, 10, level(VREF - 1.0)), (4, 10, level(VREF + 1.0))], gain=0.98)
@@ -98,9 +129,9 @@ def write_all(folder):
     record(folder, "swapped_tone.txt", before_tone + [(3, 24, tone(0.5, 4))])
 
     # ripple at fs/8 and 3fs/8 with unequal residuals, in both orders
-    def ripple(first, second):
+    def ripple(first, second, small=1.0):
         stimulus = lambda t: (VREF + 0.4 + 0.05 * math.sin(2 * math.pi * 4e6 / 8 * (t - 2 * TICK))
-                              + 0.05 * math.sin(2 * math.pi * 3 * 4e6 / 8 * (t - 2 * TICK)))
+                              + small * 0.05 * math.sin(2 * math.pi * 3 * 4e6 / 8 * (t - 2 * TICK)))
         residual = lambda s, n: 0.05 * (10 ** (-first / 20) * math.sin(2 * math.pi * n / 8)
                                         + 10 ** (-second / 20) * math.sin(2 * math.pi * 3 * n / 8))
         return [(1, 40, stimulus)], residual
@@ -108,6 +139,12 @@ def write_all(folder):
     record(folder, "ripple_low_first.txt", segments, residual)
     segments, residual = ripple(55.0, 41.0)
     record(folder, "ripple_low_second.txt", segments, residual)
+
+    # a 3fs/8 tone at 0.8 % and at 1.2 % of the fs/8 tone, with a 3fs/8 residual 60 dB under the
+    # fs/8 tone: only the tone above the 1 % floor counts
+    for name, small in (("ripple_under_floor.txt", 0.008), ("ripple_over_floor.txt", 0.012)):
+        segments, residual = ripple(50.0, 60.0, small)
+        record(folder, name, segments, residual)
 
     # a 2.0 Vpp sine at fs/64 with a second harmonic 62 dB and a third 66 dB down
     frequency = 4e6 / 64
@@ -117,14 +154,21 @@ def write_all(folder):
         return 10 ** (-62 / 20) * math.sin(2 * theta) + 10 ** (-66 / 20) * math.sin(3 * theta)
     record(folder, "thd_sine.txt", [(1, 80, sine)], residual=lambda s, n: 0.0)
     record(folder, "thd_distorted.txt", [(1, 80, sine)], residual=distortion)
+    record(folder, "thd_nyquist.txt", [(1, 80, sine)], residual=lambda s, n: 1e-3 * (-1) ** n)
+    small = lambda t: VREF + 0.9 * math.sin(2 * math.pi * frequency * (t - 2 * TICK))
+    record(folder, "thd_small_sine.txt", [(1, 80, small)])
 
     # a record cut in the middle of a line, and one with a garbled row
     record(folder, "two_levels.txt", dc, gain=0.98)
     text = (folder / "two_levels.txt").read_text()
-    (folder / "truncated.txt").write_text(text[: len(text) // 2 + 17])
     lines = text.splitlines()
-    lines[300] = lines[300].replace("e", "x", 2)
-    (folder / "garbled.txt").write_text("\n".join(lines) + "\n")
+    (folder / "truncated.txt").write_text("\n".join(lines[:300] + [lines[300][: len(lines[300]) // 2]]))
+    garbled = list(lines)
+    garbled[300] = garbled[300].replace("e", "x", 2)
+    (folder / "garbled.txt").write_text("\n".join(garbled) + "\n")
+    fields = lines[300].split()
+    fields[5] = "nan"
+    (folder / "nan_row.txt").write_text("\n".join(lines[:300] + [" ".join(fields)] + lines[301:]) + "\n")
 
 
 if __name__ == "__main__":

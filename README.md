@@ -34,17 +34,21 @@ Every figure is from the transistor schematic in ngspice, with the phase generat
 | rejection at fs/8, fast, 8 mismatch samples | 58.42 to 60.88 dB | | | at least 40 dB in each | CI |
 | worst phase margin, full bias | 66.6 deg | 68.3 deg | 63.0 deg | at least 55 deg | CI, ideal bias sources |
 | worst phase margin, quarter bias | 75.1 deg | 77.9 deg | 71.5 deg | at least 55 deg | CI, ideal bias sources |
-| output noise, estimate from .noise of each phase plus kT/C | 155 uVrms | 132 uVrms | 189 uVrms | at most 200 uVrms | CI |
-| bias settling after a 10 us ramp, fast and slow | 0 us | 0 us | 0 us | at most 5 us | CI, inside the band by the ramp's end |
+| output noise, estimate from .noise of each phase (1 kHz to 10 GHz) plus kT/C | 179.05 uVrms | 153.04 uVrms | 216.23 uVrms (unmet) | at most 200 uVrms | noise bench of this tree, `signoff sim` at each corner |
+| bias settling after a 10 us ramp, fast and slow, mode through a shifter enabled by wt_pgood | 0 us | | | at most 5 us | bias bench of this tree, `signoff sim` at tt |
+| fast/slow bias ratio, start-up device gate | 3.998, 4.1 mV | | | 4 within 10%, under 0.1 V | bias bench of this tree, at tt |
 | wt_bias output, fast mode | 10.01 uA | 7.44 uA | 14.46 uA | | CI |
 | DC gain, fast then slow mode in one transient | -0.010 / -0.011 dB | | | within 0.2 dB | long* |
 | rejection at fs/4, fast | 55.66 dB | | | at least 40 dB | long* |
-| rejection at fs/2, fast, worst of two phases | 59.52 dB | | | at least 40 dB | long*, 23 us record |
+| rejection at fs/2, fast, worst of two phases (earlier bench) | 59.52 dB | | | at least 40 dB | long*, 23 us record |
 | rejection at 7fs/8, fast | 59.67 dB | | | at least 40 dB | long*, 16.5 us record |
 | rejection at fs/8, slow | 87.78 dB | | | at least 40 dB (50 dB stretch) | long*, trapezoidal method |
 | rejection at fs/4, slow | 67.07 dB | | | at least 40 dB | long* |
 | THD, 2.0 Vpp at fs/64, 3.0 V | -59.27 dBc | | | at most -60 dBc (unmet) | long* |
 | output offset, no mismatch | +0.945 mV | | | within 8 mV at 3 sigma (stretch) | long* |
+| supply current, channel with the d_cosim phase generator, one frame after valid | 1.817 mA fast, 0.496 mA slow | | | at most 2.4 / 0.7 mA with the phase generator (no total yet) | idd bench parts run on their own at tt, this tree |
+
+The noise, bias and idd figures above come from this tree's benches run one corner at a time; the CI run that made the other CI figures used the earlier noise bench (integrated to ten times each bandwidth, 155/132/189 uVrms) and the earlier bias bench (mode from an ideal source). The rejection rows at fs/4 and fs/2 now run three tone phases and have not run that way yet, so their figures are from the one- and two-phase benches.
 
 The channel powers up in its reset state. Until wt_pgood sees vddd above about 0.9 V, every level shifter holds its line where reset puts it: the element feedback switches, the summer's reset switch, the CC early switches and the Cf reset switches closed, and every other switch open. Each amplifier is then a follower of vref, no amplifier runs open-loop, and no switch joins two driven nodes. With rst_n still low, no line moves when pgood rises.
 
