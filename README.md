@@ -34,9 +34,11 @@ Every figure is from the transistor schematic in ngspice, with the phase generat
 | rejection at fs/8, fast, 8 mismatch samples | 58.42 to 60.88 dB | | | at least 40 dB in each | CI |
 | worst phase margin, full bias | 66.6 deg | 68.3 deg | 63.0 deg | at least 55 deg | CI, ideal bias sources |
 | worst phase margin, quarter bias | 75.1 deg | 77.9 deg | 71.5 deg | at least 55 deg | CI, ideal bias sources |
-| output noise, estimate from .noise of each phase (1 kHz to 10 GHz) plus kT/C | 179.05 uVrms | 153.04 uVrms | 216.23 uVrms (unmet) | at most 200 uVrms | noise bench of this tree, `signoff sim` at each corner |
-| bias settling after a 10 us ramp, fast and slow, mode through a shifter enabled by wt_pgood | 0 us | | | at most 5 us | bias bench of this tree, `signoff sim` at tt |
-| fast/slow bias ratio, start-up device gate | 3.998, 4.1 mV | | | 4 within 10%, under 0.1 V | bias bench of this tree, at tt |
+| output noise, estimate from .noise of each phase (1 kHz to 10 GHz) plus kT/C | 179.05 uVrms | 153.04 uVrms | 216.23 uVrms (unmet) | at most 200 uVrms | CI |
+| bias settling after a 10 us ramp, fast (mode through a shifter enabled by wt_pgood) | 0 us | 0.79 us | 0 us | at most 5 us | CI |
+| bias settling after a 10 us ramp, slow | 0 us | 0 us | 0 us | at most 5 us | CI |
+| fast/slow bias ratio | 3.998 | 3.998 | 3.997 | 4 within 10% | CI |
+| start-up device gate, running | 4.1 mV | 4.2 mV | 3.6 mV | under 0.1 V | CI |
 | wt_bias output, fast mode | 10.01 uA | 7.44 uA | 14.46 uA | | CI |
 | DC gain, fast then slow mode in one transient | -0.010 / -0.011 dB | | | within 0.2 dB | long* |
 | rejection at fs/4, fast | 55.66 dB | | | at least 40 dB | long* |
@@ -48,7 +50,7 @@ Every figure is from the transistor schematic in ngspice, with the phase generat
 | output offset, no mismatch | +0.945 mV | | | within 8 mV at 3 sigma (stretch) | long* |
 | supply current, channel with the d_cosim phase generator, one frame after valid | 1.817 mA fast, 0.496 mA slow | | | at most 2.4 / 0.7 mA with the phase generator (no total yet) | idd bench parts run on their own at tt, this tree |
 
-The noise, bias and idd figures above come from this tree's benches run one corner at a time; the CI run that made the other CI figures used the earlier noise bench (integrated to ten times each bandwidth, 155/132/189 uVrms) and the earlier bias bench (mode from an ideal source). The rejection rows at fs/4 and fs/2 now run three tone phases and have not run that way yet, so their figures are from the one- and two-phase benches.
+The noise bench integrated to ten times each bandwidth before this tree and gave 155/132/189 uVrms; doc/failures/noise-above-ten-bandwidths.md has the change. The idd figures come from the idd bench's channel parts run on their own at tt. The rejection rows at fs/4 and fs/2 now run three tone phases and have not run that way yet, so their figures are from the one- and two-phase benches.
 
 The channel powers up in its reset state. Until wt_pgood sees vddd above about 0.9 V, every level shifter holds its line where reset puts it: the element feedback switches, the summer's reset switch, the CC early switches and the Cf reset switches closed, and every other switch open. Each amplifier is then a follower of vref, no amplifier runs open-loop, and no switch joins two driven nodes. With rst_n still low, no line moves when pgood rises.
 
@@ -56,7 +58,7 @@ The channel powers up in its reset state. Until wt_pgood sees vddd above about 0
 
 A fast-mode channel run of 12.5 us (the function bench) takes about 1,250 to 1,300 CPU s and 25,000 timepoints on one thread (CI), and a slow-mode rejection run of 45 us takes about 40 CPU minutes. That is well above the plan's 4 and 8 CPU minutes. doc/simulation-cost.md has the profile: 65% of the time is in the PSP model, and the six line-switching instants of each sample, where the 55 shifters and the switches they drive take 40 timepoints of four to five iterations each, set the count. CI therefore runs the function bench at three corners with its planted fault, rej_fs8_fast at three corners with its eight mismatch samples, and the block benches. The other channel benches are in benches/long_runs.toml.
 
-CI (.ci/run on a clean clone with an empty HOME, 8 cores) took 61.7 minutes of wall time on this tree: 46.6 minutes for the spec check's 23 runs, 13.7 minutes for the two planted faults (both caught), and the rest for installing and building. Its verdict is SIGNOFF OPEN, with every open row in signoff/pending.
+CI (.ci/run on a clean clone with an empty HOME, 8 cores) took 57.8 minutes of wall time on this tree: 42.9 minutes for the spec check's 23 runs, 13.5 minutes for the two planted faults (both caught), and the rest for installing and building. Its verdict is SIGNOFF OPEN, with every open row in signoff/pending.
 
 ## Tools
 
