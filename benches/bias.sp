@@ -81,6 +81,7 @@ let window = 30u
 foreach mode fast slow
   foreach amp 1 2 3
     meas tran bias_final avg i(vi$mode$amp) from=39u to=40u
+    let final_$mode$amp = bias_final
     let alive = abs(bias_final) ge 0.5u
     foreach probe vi va
       meas tran final avg i($probe$mode$amp) from=39u to=40u
@@ -116,9 +117,7 @@ echo "startup_kick_fast_v = $&kick_final_fast"
 echo "startup_kick_slow_v = $&kick_final_slow"
 let worst_ratio = 4
 foreach amp 1 2 3
-  meas tran fast_final_$amp avg i(vifast$amp) from=39u to=40u
-  meas tran slow_final_$amp avg i(vislow$amp) from=39u to=40u
-  let ratio_$amp = fast_final_$amp / slow_final_$amp
+  let ratio_$amp = final_fast$amp / final_slow$amp
   if abs(ratio_$amp - 4) gt abs(worst_ratio - 4)
     let worst_ratio = ratio_$amp
   end

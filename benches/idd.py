@@ -1,12 +1,14 @@
 #!/usr/bin/env python3
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
+from command_deck import BenchError, run_ngspice as run_deck
+
 ROOT = Path.cwd()
-PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+sys.path.insert(0, str(ROOT))
+from measure.post import RecordError, rusage  # noqa: E402
+
 TICK = 31.25e-9
 FRAME = 12              # samples in the phase generator's frame
 LINES = 55
@@ -67,25 +69,8 @@ rusage time tranpoints traniter
 """
 
 
-class BenchError(Exception):
-    pass
-
-
 def run_ngspice(name, body):
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    init = ["set num_threads=1", "set ng_nomodcheck", f"setcs sourcepath = ( $sourcepath '{ROOT}' )"]
-    init += [f"osdi {path}" for path in sorted((PDK / "libs.tech" / "ngspice" / "osdi").glob("*.osdi"))]
-    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
-    deck = folder / f"{name}.sp"
-    deck.write_text(f"* idd bench, {name}\n"
-                    f".include {os.environ['SIGNOFF_HEADER']}\n"
-                    f".include {os.environ['SIGNOFF_NETLIST']}\n" + body + ".end\n")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0 or re.search(r"^\s*Error|fatal|too small", log, re.M | re.I):
-        raise BenchError(f"ngspice failed on {deck}, see {name}.log")
-    return log
+    return run_deck("idd bench", name, body, root=ROOT)[1]
 
 
 def figure(log, name):
@@ -96,11 +81,10 @@ def figure(log, name):
 
 
 def stats(log):
-    seconds = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", log)
-    points = re.findall(r"Transient timepoints = ([0-9]+)", log)
-    if len(seconds) != 1 or len(points) != 1:
-        raise BenchError("no rusage figures in the log")
-    return float(seconds[0]), int(points[0])
+    runs = rusage(log)
+    if len(runs) != 1:
+        raise BenchError(f"{len(runs)} transient runs in one log")
+    return runs[0]
 
 
 def channel(mode):
@@ -147,7 +131,7 @@ def main():
             print(f"idd_{mode}_ma = {analog[mode] + digital:.4f}")
             run_seconds, run_points = stats(log)
             seconds, points = seconds + run_seconds, points + run_points
-    except BenchError as error:
+    except (BenchError, RecordError) as error:
         print(f"idd: {error}", file=sys.stderr)
         return 1
     finally:

@@ -2,17 +2,18 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
+from command_deck import BenchError, run_ngspice as run_deck
+
 ROOT = Path.cwd()
-PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 BOLTZMANN = 1.380649e-23
 IBIAS_FULL = 10e-6
 FREQ_START = 1e3
 FREQ_REFERENCE = 1e6    # mid-band point for the closed-loop gain
 SWEEP_STOP = 10e9
+BAND = f"{FREQ_START / 1e3:g} kHz to {SWEEP_STOP / 1e9:g} GHz"
 TAPS_FROM_E = 3
 
 # Subcircuit, level pin, and the voltage whose noise stays after the phase where it is not vout.
@@ -28,10 +29,6 @@ PHASES = {
 SWITCHES = ["tg_vref4", "tg_signal4", "tg_vref2", "tg_signal2", "tg_vref11", "tg_signal11"]
 
 
-class BenchError(Exception):
-    pass
-
-
 def cmim_sizes(cell):
     sizes = {}
     for line in (ROOT / "cells" / f"{cell}.sp").read_text().splitlines():
@@ -44,7 +41,7 @@ def cmim_sizes(cell):
 
 def corner_capacitance(sizes):
     """Capacitance of each cap_cmim size at this corner, from an ac run of the corner's models."""
-    distinct = sorted(set(sizes.values()))
+    distinct = sorted(set(sizes))
     lines = []
     for index, (width, length) in enumerate(distinct):
         lines += [f"vc{index} c{index} 0 dc 0 ac 1", f"xc{index} c{index} 0 cap_cmim w={width} l={length}"]
@@ -59,40 +56,23 @@ def corner_capacitance(sizes):
         if len(found) != 1:
             raise BenchError(f"no capacitance printed for cap_cmim {size}")
         values[size] = float(found[0])
-    return {name: values[size] for name, size in sizes.items()}
+    return values
 
 
 def capacitors():
-    bank = corner_capacitance(cmim_sizes("wt_delay_bank"))
-    summer = corner_capacitance(cmim_sizes("wt_summer"))
-    storage = [value for name, value in bank.items() if name.startswith("xcs")]
-    units = [value for name, value in summer.items() if name.startswith("xcu")]
-    feedback_a = sum(value for name, value in summer.items() if name.startswith("xcfa"))
-    feedback_b = sum(value for name, value in summer.items() if name.startswith("xcfb"))
+    bank, summer = cmim_sizes("wt_delay_bank"), cmim_sizes("wt_summer")
+    value = corner_capacitance(list(bank.values()) + list(summer.values()))
+    storage = [value[size] for name, size in bank.items() if name.startswith("xcs")]
+    units = [value[size] for name, size in summer.items() if name.startswith("xcu")]
+    feedback_a = sum(value[size] for name, size in summer.items() if name.startswith("xcfa"))
+    feedback_b = sum(value[size] for name, size in summer.items() if name.startswith("xcfb"))
     if len(storage) != 4 or len(units) != 20 or not feedback_a or not feedback_b:
         raise BenchError("unexpected cap_cmim count in wt_delay_bank or wt_summer")
     return sum(storage) / 4, sum(units) / 20, min(feedback_a, feedback_b)
 
 
 def run_ngspice(name, body):
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    init = ["set num_threads=1", "set ng_nomodcheck"]
-    init += [f"osdi {path}" for path in sorted((PDK / "libs.tech" / "ngspice" / "osdi").glob("*.osdi"))]
-    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
-    deck = folder / f"{name}.sp"
-    deck.write_text(
-        f"* noise bench, {name}\n"
-        f".include {os.environ['SIGNOFF_HEADER']}\n"
-        f".include {os.environ['SIGNOFF_NETLIST']}\n"
-        f".include {ROOT / 'benches' / 'amp_phases.inc'}\n"
-        + body + ".end\n")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                            text=True, timeout=900)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0 or re.search(r"^\s*Error|fatal", log, re.M | re.I):
-        raise BenchError(f"ngspice failed on {deck}, see {name}.log")
-    return folder, log
+    return run_deck("noise bench", name, body, includes=[ROOT / "benches" / "amp_phases.inc"], timeout=900)
 
 
 def read_columns(path):
@@ -214,8 +194,8 @@ def main():
         closed_loop, results, share = phase_noise(name)
         kind = "frozen" if "frozen" in results else "density"
         power[name] = results[kind]
-        print(f"* phase {name}: closed-loop bandwidth, output noise from 1 kHz to 10 GHz, and the share "
-              f"of its power above ten times the bandwidth")
+        print(f"* phase {name}: closed-loop bandwidth, output noise from {BAND}, and the share of its "
+              f"power above ten times the bandwidth")
         print(f"bw_{name}_mhz = {closed_loop / 1e6:.3f}")
         print(f"out_{name}_uvrms = {math.sqrt(results['density']) * 1e6:.2f}")
         print(f"above_10bw_{name}_pct = {100 * share[kind]:.2f}")
@@ -238,14 +218,14 @@ def main():
         raise BenchError("total noise is not a positive number")
     print(f"* capacitances at this corner: storage {storage * 1e15:.1f} fF, unit {unit * 1e15:.1f} fF, "
           f"Cf {feedback * 1e15:.1f} fF")
-    print("* ESTIMATE: .noise of each phase integrated from 1 kHz (the band's lower edge here) to "
-          "10 GHz, plus kT/C, summed as power. ngspice has no periodic noise analysis.")
+    print(f"* ESTIMATE: .noise of each phase integrated from {BAND} (the lower edge is the band's here), "
+          "plus kT/C, summed as power. ngspice has no periodic noise analysis.")
     print(f"noise_uvrms = {total:.2f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, OSError, KeyError, subprocess.TimeoutExpired) as error:
+    except (BenchError, OSError, KeyError) as error:
         print(f"noise bench failed: {error}", file=sys.stderr)
         sys.exit(1)

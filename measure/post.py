@@ -75,6 +75,12 @@ class Run:
         return inputs, self.outputs[chosen], self.vref[chosen]
 
 
+def check_amplitude(path, sampled, expected):
+    """The stimulus must reach the samples at its nominal amplitude, within 2%."""
+    if abs(sampled - expected) > 0.02 * expected:
+        raise RecordError(f"{path}: sampled input amplitude {sampled:.4f} V, expected {expected} V")
+
+
 def level_gain(run, first=1, second=2, count=2):
     x1, y1, _ = run.record(first, count)
     x2, y2, _ = run.record(second, count)
@@ -105,10 +111,11 @@ def rejection(args):
         # Tones at fs/2 and fs/4 run at 0, 90 and 180 degrees (segments 3 to 5), so that a fixed
         # pattern of the switch sequence is told from the tone's residual; other tones run once.
         nyquist = 2 * args.cycles == args.length
-        phases = (3, 4, 5) if nyquist or 4 * args.cycles == args.length else (3,)
+        phased = nyquist or 4 * args.cycles == args.length
+        phases = (3, 4, 5) if phased else (3,)
         # Every phase is read at the same offset into its segment, because at fs/2 a record that
         # starts one sample later turns the tone by 180 degrees.
-        offset = min(run.last_offset(segment, args.length) for segment in phases) if len(phases) > 1 else None
+        offset = min(run.last_offset(segment, args.length) for segment in phases) if phased else None
         tones = [run.record(segment, args.length, offset) for segment in phases]
 
         # the DC level before the tone and the tone's own mean give the gain
@@ -117,7 +124,7 @@ def rejection(args):
         tone_mean_out = np.mean([tone[1].mean() for tone in tones])
         gain = spectrum.dc_gain((x1.mean(), tone_mean_in), (y1.mean(), tone_mean_out))
 
-        if len(phases) == 3:
+        if phased:
             inputs = [spectrum.bin_value(tone[0], args.cycles) for tone in tones]
             outputs = [spectrum.bin_value(tone[1], args.cycles) for tone in tones]
             input_amplitude, _ = spectrum.tone_and_pattern(inputs, nyquist)
@@ -125,12 +132,10 @@ def rejection(args):
         else:
             input_amplitude = spectrum.amplitude(tones[0][0], args.cycles)
             residual, pattern = spectrum.amplitude(tones[0][1], args.cycles), 0.0
-        if abs(input_amplitude - args.amplitude) > 0.02 * args.amplitude:
-            raise RecordError(f"{path}: sampled input amplitude {input_amplitude:.4f} V, "
-                              f"expected {args.amplitude} V")
+        check_amplitude(path, input_amplitude, args.amplitude)
         print(f"gain_db = {spectrum.db(gain):.4f}")
         print(f"input_amplitude_v = {input_amplitude:.5f}")
-        if len(phases) == 3:
+        if phased:
             print(f"tone_residual_uv = {1e6 * residual:.2f}")
             print(f"fixed_pattern_uv = {1e6 * pattern:.2f}")
         print(f"rejection_db = {spectrum.rejection_db(gain, input_amplitude, residual + pattern):.3f}")
@@ -155,15 +160,19 @@ def first_valid(args):
         print(f"second_valid_error_mv = {1000 * (run.outputs[start + 1] - run.outputs[-1]):.3f}")
 
 
-def stats(args):
-    """CPU time and timepoints of each transient run, as ngspice's rusage printed them."""
-    text = (Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log").read_text()
+def rusage(text):
+    """(CPU seconds, timepoints) of each transient run in an ngspice log, as rusage printed them."""
     times = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", text)
     points = re.findall(r"Transient timepoints = ([0-9]+)", text)
     if not times or len(times) != len(points):
-        raise RecordError("run.log holds no rusage figures")
-    for seconds, count in zip(times, points):
-        print(f"cpu_s = {float(seconds):.1f}")
+        raise RecordError("the log holds no rusage figures")
+    return [(float(seconds), int(count)) for seconds, count in zip(times, points)]
+
+
+def stats(args):
+    """CPU time and timepoints of each transient run of the bench."""
+    for seconds, count in rusage((Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log").read_text()):
+        print(f"cpu_s = {seconds:.1f}")
         print(f"timepoints = {count}")
 
 
@@ -171,8 +180,7 @@ def thd(args):
     for path in args.waves:
         inputs, outputs, _ = Run(path).record(1, args.length)
         sampled = spectrum.amplitude(inputs, args.cycles)
-        if abs(sampled - args.amplitude) > 0.02 * args.amplitude:
-            raise RecordError(f"{path}: sampled input amplitude {sampled:.4f} V, expected {args.amplitude} V")
+        check_amplitude(path, sampled, args.amplitude)
         print(f"input_amplitude_v = {sampled:.5f}")
         print(f"thd_dbc = {spectrum.thd_dbc(outputs, args.cycles):.3f}")
 

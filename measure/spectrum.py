@@ -6,18 +6,22 @@ import numpy as np
 from .waves import RecordError
 
 
-def amplitude(samples, cycles):
-    """Peak amplitude of the tone that completes `cycles` periods in the record.
-
-    The record must hold a whole number of periods; the Nyquist bin is real, so it is not halved."""
+def bin_value(samples, cycles):
+    """The bin of the tone that completes `cycles` periods in the record, scaled to its peak:
+    complex, or real with its sign at the Nyquist bin, which is not halved."""
     samples = np.asarray(samples, dtype=float)
     count = samples.size
     if count < 4 or not np.all(np.isfinite(samples)):
         raise RecordError(f"a record of {count} usable samples")
     if not 0 < cycles <= count // 2 or cycles != int(cycles):
         raise RecordError(f"{cycles} cycles do not fit a record of {count}")
-    bin_value = np.fft.rfft(samples)[int(cycles)] / count
-    return abs(bin_value) * (1 if 2 * cycles == count else 2)
+    value = np.fft.rfft(samples)[int(cycles)] / count
+    return value.real if 2 * cycles == count else 2 * value
+
+
+def amplitude(samples, cycles):
+    """Peak amplitude of the tone that completes `cycles` periods in the record."""
+    return abs(bin_value(samples, cycles))
 
 
 def db(ratio):
@@ -50,14 +54,6 @@ def worst_rejection_db(gain, inputs, outputs, bins, floor=0.01):
     figures = [rejection_db(gain, size, amplitude(outputs, cycles))
                for cycles, size in zip(bins, input_amplitudes) if size >= floor * largest]
     return min(figures)
-
-
-def bin_value(samples, cycles):
-    """The tone's bin scaled to its peak: complex, or real with its sign at the Nyquist bin."""
-    samples = np.asarray(samples, dtype=float)
-    amplitude(samples, cycles)
-    value = np.fft.rfft(samples)[int(cycles)] / samples.size
-    return value.real if 2 * cycles == samples.size else 2 * value
 
 
 def tone_and_pattern(values, nyquist):
