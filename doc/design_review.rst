@@ -29,7 +29,7 @@ First review
        on which a line can change. Lines with the same waveform share a flop and a shifter.
      - idd command bench, outside CI: one frame after valid rises in each mode, the channel
        with the d_cosim phase generator plus the standard-cell phase generator at transistor
-       level in a deck of its own. The channel part gives 1.817 mA fast at tt; the standard-cell
+       level in a deck of its own. The channel part gives 1.819 mA fast at tt; the standard-cell
        part stops with a timestep too small under gear and trap, so the row has no total yet.
    * - 2
      - Summer in hold (Cf alone in the loop, beta about 0.9, 2 pF on vout) had 50 to 52 degrees

@@ -48,7 +48,7 @@ Every figure is from the transistor schematic in ngspice, with the phase generat
 | rejection at fs/4, slow | 67.07 dB | | | at least 40 dB | long* |
 | THD, 2.0 Vpp at fs/64, 3.0 V | -59.27 dBc | | | at most -60 dBc (unmet) | long* |
 | output offset, no mismatch | +0.945 mV | | | within 8 mV at 3 sigma (stretch) | long* |
-| supply current, channel with the d_cosim phase generator, one frame after valid | 1.817 mA fast, 0.496 mA slow | | | at most 2.4 / 0.7 mA with the phase generator (no total yet) | idd bench parts run on their own at tt, this tree |
+| supply current, channel with the d_cosim phase generator, one frame after valid | 1.819 mA fast, 0.496 mA slow | | | at most 2.4 / 0.7 mA with the phase generator (no total yet) | idd bench parts run on their own at tt, this tree |
 
 The noise bench integrated to ten times each bandwidth before this tree and gave 155/132/189 uVrms; doc/failures/noise-above-ten-bandwidths.md has the change. The idd figures come from the idd bench's channel parts run on their own at tt. The rejection rows at fs/4 and fs/2 now run three tone phases and have not run that way yet, so their figures are from the one- and two-phase benches.
 

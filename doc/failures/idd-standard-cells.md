@@ -17,4 +17,4 @@ We ran the netlist alone, with the bench's clock through 50 ohm, a 1 ns vddd ram
 
 Each run stops at a clock edge a few cycles after the counters start, and which edge moves with the step history, so a change of save list or of one capacitor moves it. The netlist alone costs about 300 CPU s per simulated us, because each clock edge takes 40 to 80 timepoints while the clock buffers and the 74 flops' internal clock nodes switch. The cause of the non-convergence is not found.
 
-What the idd bench does now: the channel part runs with the d_cosim phase generator over one frame after valid rises, and the standard-cell part runs in a deck of its own. The channel part gives 1.817 mA at tt in fast mode (valid at 8.60 us, 934 CPU s) and 0.496 mA in slow mode (valid at 14.60 us, 1,010 CPU s). The standard-cell part stops as above, so the bench fails and both idd rows stand in signoff/pending with the channel part as their best figure. Still to try: the stdcell netlist with the kit's extracted wire capacitance, a slower clock edge, and the flop cells one at a time.
+What the idd bench does now: the channel part runs with the d_cosim phase generator over one frame after valid rises, and the standard-cell part runs in a deck of its own. The channel part gives 1.819 mA at tt in fast mode (valid at 8.60 us, 934 CPU s) and 0.496 mA in slow mode (valid at 14.60 us, 1,010 CPU s). The standard-cell part stops as above, so the bench fails and both idd rows stand in signoff/pending with the channel part as their best figure. Still to try: the stdcell netlist with the kit's extracted wire capacitance, a slower clock edge, and the flop cells one at a time.
