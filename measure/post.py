@@ -3,11 +3,13 @@
 Each record is an ngspice wrdata file of the vectors in COLUMNS: the bench's stimulus before its
 1 kohm source resistor, the vref and vout pins, valid, the sampling line (the x(n) coefficient
 cap's early line, whose falling edge is the sampling instant) and the bench's segment marker.
+The harmonic bench also writes the switch gates of its sampling edges, as in EDGE_COLUMNS.
 """
 import argparse
 import os
 import re
 import sys
+from fractions import Fraction
 from pathlib import Path
 
 import numpy as np
@@ -18,6 +20,13 @@ from .waves import RecordError, at, crossings, load
 COLUMNS = ["stimulus", "vref", "vout", "valid", "sample", "segment"]
 TICK = 1 / 32e6
 TAPS = 8
+
+# Switch gates whose opening samples vin in phase A, as the harmonic bench writes them: vdd, the
+# nmos gate lines, then the pmos gate lines in the same order.
+WRITE_GATES = ["e_i1", "e_i2", "e_i3", "e_i4"]
+CAP_GATES = [f"c{index}_e" for index in range(10)]
+CAPS_SAMPLING = 4  # x(n) to x(n-3) from vin, each in one cap of its rotation
+EDGE_COLUMNS = ["vdd"] + WRITE_GATES + CAP_GATES + [name + "b" for name in WRITE_GATES + CAP_GATES]
 
 
 class Run:
@@ -81,6 +90,26 @@ def check_amplitude(path, sampled, expected):
         raise RecordError(f"{path}: sampled input amplitude {sampled:.4f} V, expected {expected} V")
 
 
+def tone_gain(run, tones):
+    """Gain between the DC level before the tone (segment 1) and the mean of the tone records."""
+    x1, y1, _ = run.record(1, 2)
+    tone_mean_in = np.mean([tone[0].mean() for tone in tones])
+    tone_mean_out = np.mean([tone[1].mean() for tone in tones])
+    return spectrum.dc_gain((x1.mean(), tone_mean_in), (y1.mean(), tone_mean_out))
+
+
+def alias_bin(cycles, length):
+    """The bin that a tone of `cycles` periods in `length` samples lands in."""
+    folded = cycles % length
+    return min(folded, length - folded)
+
+
+def tone_label(cycles, length):
+    """A tone's frequency as a multiple of fs: 14 cycles in 16 samples is 7fs8."""
+    ratio = Fraction(cycles, length)
+    return f"{ratio.numerator if ratio.numerator > 1 else ''}fs{ratio.denominator}"
+
+
 def level_gain(run, first=1, second=2, count=2):
     x1, y1, _ = run.record(first, count)
     x2, y2, _ = run.record(second, count)
@@ -118,11 +147,7 @@ def rejection(args):
         offset = min(run.last_offset(segment, args.length) for segment in phases) if phased else None
         tones = [run.record(segment, args.length, offset) for segment in phases]
 
-        # the DC level before the tone and the tone's own mean give the gain
-        x1, y1, _ = run.record(1, 2)
-        tone_mean_in = np.mean([tone[0].mean() for tone in tones])
-        tone_mean_out = np.mean([tone[1].mean() for tone in tones])
-        gain = spectrum.dc_gain((x1.mean(), tone_mean_in), (y1.mean(), tone_mean_out))
+        gain = tone_gain(run, tones)
 
         if phased:
             inputs = [spectrum.bin_value(tone[0], args.cycles) for tone in tones]
@@ -139,6 +164,68 @@ def rejection(args):
             print(f"tone_residual_uv = {1e6 * residual:.2f}")
             print(f"fixed_pattern_uv = {1e6 * pattern:.2f}")
         print(f"rejection_db = {spectrum.rejection_db(gain, input_amplitude, residual + pattern):.3f}")
+
+
+def tones(args):
+    """Several tones in one record (segment 3), each in a bin of its own, against one DC gain."""
+    bins = [alias_bin(cycles, args.length) for cycles in args.cycles]
+    if len(set(bins)) < len(bins) or 0 in bins:
+        raise RecordError(f"tones of {args.cycles} cycles in {args.length} samples share a bin")
+    # one run cannot tell a tone at fs/2 or fs/4 from a fixed pattern; `rejection` runs three phases
+    if any(4 * index == args.length or 2 * index == args.length for index in bins):
+        raise RecordError(f"tones of {args.cycles} cycles in {args.length} samples need three phases")
+    for path in args.waves:
+        run = Run(path)
+        record = run.record(3, args.length)
+        inputs, outputs, _ = record
+        gain = tone_gain(run, [record])
+        figures = []
+        for cycles, index in zip(args.cycles, bins):
+            sampled = spectrum.amplitude(inputs, index)
+            check_amplitude(path, sampled, args.amplitude)
+            residual = spectrum.amplitude(outputs, index)
+            figures.append((tone_label(cycles, args.length), sampled, residual))
+        print(f"gain_db = {spectrum.db(gain):.4f}")
+        for label, sampled, residual in figures:
+            print(f"input_amplitude_{label}_v = {sampled:.5f}")
+            print(f"rejection_{label}_db = {spectrum.rejection_db(gain, sampled, residual):.3f}")
+
+
+def sampling_skew(path):
+    """Worst skew, in seconds, between E's write edge and the vin caps' sampling edges.
+
+    Each opening of the x(n) cap's early gate marks a sampling instant. Within half a tick of it,
+    exactly one E inner-plate gate and one early gate of each vin tap must open, and each of those
+    edges is compared with E's. nmos gates are taken falling and pmos gates rising, at vdd/2."""
+    waves = load(path, EDGE_COLUMNS)
+    time = waves["time"]
+    level = waves["vdd"][-1] / 2
+    worst = 0.0
+    seen = set()
+    for suffix, rising in (("", False), ("b", True)):
+        edges = {name: crossings(time, waves[name + suffix], level, rising)
+                 for name in WRITE_GATES + CAP_GATES}
+        instants = edges["c0_e"][edges["c0_e"] < time[-1] - TICK / 2]
+        if instants.size < 12:
+            raise RecordError(f"{path}: {instants.size} sampling edges, a frame of 12 needed")
+        for instant in instants:
+            near = {name: times[np.abs(times - instant) < TICK / 2] for name, times in edges.items()}
+            writes = np.concatenate([near[name] for name in WRITE_GATES])
+            caps = np.concatenate([near[name] for name in CAP_GATES])
+            if writes.size != 1 or caps.size != CAPS_SAMPLING:
+                raise RecordError(f"{path}: at {1e6 * instant:.4f} us {writes.size} write edges and "
+                                  f"{caps.size} cap edges, expected 1 and {CAPS_SAMPLING}")
+            worst = max(worst, np.max(np.abs(writes[0] - caps)))
+            seen.update(name + suffix for name, times in near.items() if times.size)
+    missing = [name for name in EDGE_COLUMNS[1:] if name not in seen]
+    if missing:
+        raise RecordError(f"{path}: no sampling edge on {', '.join(missing)}")
+    return worst
+
+
+def skew(args):
+    for path in args.waves:
+        print(f"skew_ns = {1e9 * sampling_skew(path):.3f}")
 
 
 def offset(args):
@@ -189,8 +276,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     commands = parser.add_subparsers(dest="command", required=True)
     for name, handler in [("function", function), ("dc_gain", dc_gain), ("rejection", rejection),
-                          ("thd", thd), ("offset", offset), ("first_valid", first_valid),
-                          ("stats", stats)]:
+                          ("tones", tones), ("skew", skew), ("thd", thd), ("offset", offset),
+                          ("first_valid", first_valid), ("stats", stats)]:
         command = commands.add_parser(name)
         command.add_argument("waves", nargs="*" if name == "stats" else "+",
                              help="wrdata records, relative to $SIGNOFF_DIR")
@@ -199,6 +286,11 @@ def main(argv=None):
             command.add_argument("--cycles", type=int, required=True, help="tone cycles in the record")
             command.add_argument("--length", type=int, default=16)
             command.add_argument("--amplitude", type=float, required=True, help="tone peak, volts")
+        if name == "tones":
+            command.add_argument("--cycles", type=int, nargs="+", required=True,
+                                 help="cycles of each tone in the record")
+            command.add_argument("--length", type=int, default=16)
+            command.add_argument("--amplitude", type=float, required=True, help="peak of each tone, volts")
         if name == "thd":
             command.add_argument("--cycles", type=int, default=1)
             command.add_argument("--length", type=int, default=64)

@@ -137,6 +137,39 @@ def test_worst_rejection_in_both_orders():
             assert spectrum.worst_rejection_db(1.0, inputs, outputs, bins) == pytest.approx(40.0, abs=1e-6)
 
 
+HARMONICS = ["--cycles", "14", "6", "--amplitude", "0.5"]
+
+
+@pytest.mark.parametrize("name, seventh, third", [("harmonics_low_seventh.txt", 46.0, 52.0),
+                                                  ("harmonics_low_third.txt", 52.0, 46.0)])
+def test_each_harmonic_at_its_own_bin(records, capsys, name, seventh, third):
+    result = figures(capsys, ["tones", str(records / name)] + HARMONICS)
+    assert result["rejection_7fs8_db"] == pytest.approx(seventh, abs=0.01)
+    assert result["rejection_3fs8_db"] == pytest.approx(third, abs=0.01)
+    assert result["gain_db"] == pytest.approx(20 * math.log10(0.98), abs=1e-3)
+    assert result["input_amplitude_7fs8_v"] == pytest.approx(0.5, rel=1e-4)
+    assert result["input_amplitude_3fs8_v"] == pytest.approx(0.5, rel=1e-4)
+
+
+@pytest.mark.parametrize("name", ["harmonics_short_seventh.txt", "harmonics_short_third.txt"])
+def test_harmonic_of_the_wrong_amplitude_fails(records, name):
+    assert post.main(["tones", str(records / name)] + HARMONICS) == 1
+
+
+def test_harmonics_in_one_bin_fail(records):
+    assert post.main(["tones", str(records / "harmonics_low_seventh.txt"), "--cycles", "14", "2",
+                      "--amplitude", "0.5"]) == 1
+
+
+@pytest.mark.parametrize("name, worst", [("edges_nmos.txt", 0.8), ("edges_pmos.txt", 0.9)])
+def test_worst_sampling_skew(records, capsys, name, worst):
+    assert figures(capsys, ["skew", str(records / name)])["skew_ns"] == pytest.approx(worst, abs=1e-3)
+
+
+def test_missing_write_edge_fails(records):
+    assert post.main(["skew", str(records / "edges_missing.txt")]) == 1
+
+
 def test_thd(records, capsys):
     clean = figures(capsys, ["thd", str(records / "thd_sine.txt"), "--amplitude", "1.0"])
     assert clean["thd_dbc"] < -150

@@ -51,6 +51,53 @@ def record(folder, name, segments, residual=lambda segment, n: 0.0, gain=1.0, ga
             handle.write(" ".join(f"{time:.9e} {value:.9e}" for value in row[1:]) + "\n")
 
 
+def edges(folder, name, samples=26, write_delay=(0.0, 0.0), cap_delay={}, missing=None):
+    """Switch gate lines of the harmonic bench, in the order of post.EDGE_COLUMNS.
+
+    In phase A of sample n the x(n) cap's early gate falls at the sampling instant, E's inner
+    gate of cap n mod 4 falls write_delay (nmos, pmos) later, and the early gates of the other
+    vin caps that sample fall cap_delay[gate] later. Every gate rises a quarter tick into the
+    phase, and E's inner gate of the cap that E reads also pulses in phase B. Sample `missing`
+    has no write edge. pmos gates are drawn as complements."""
+    vdd = 3.3
+    ramp = 0.2e-9
+    nmos, pmos = {}, {}
+    for n in range(samples):
+        start = n * TICKS * TICK
+        instant = start + 2 * TICK
+        caps = ["c0_e", f"c{1 + n % 2}_e", f"c{3 + n % 3}_e", f"c{6 + n % 4}_e"]
+        falls = {cap: cap_delay.get(cap, (0.0, 0.0)) for cap in caps}
+        if n != missing:
+            falls[f"e_i{n % 4 + 1}"] = write_delay
+        for line, delays in falls.items():
+            for side, delay in zip((nmos, pmos), delays):
+                side.setdefault(line, []).append((start + TICK / 4, instant + delay))
+        read = f"e_i{(n - 3) % 4 + 1}"
+        for side in (nmos, pmos):
+            side.setdefault(read, []).append((start + 4.25 * TICK, start + 7 * TICK))
+
+    points = {0.0, samples * TICKS * TICK}
+    for side in (nmos, pmos):
+        for pulses in side.values():
+            for rise, fall in pulses:
+                points.update((rise - ramp / 2, rise + ramp / 2, fall - ramp / 2, fall + ramp / 2))
+    time = np.unique(np.round(np.array(sorted(points)), 16))
+
+    def wave(pulses):
+        level = np.zeros_like(time)
+        for rise, fall in pulses:
+            edge = np.minimum((time - rise) / ramp, (fall - time) / ramp) + 0.5
+            level = np.maximum(level, vdd * np.clip(edge, 0, 1))
+        return level
+
+    gates = [f"e_i{k}" for k in range(1, 5)] + [f"c{k}_e" for k in range(10)]
+    columns = [np.full_like(time, vdd)] + [wave(nmos.get(gate, [])) for gate in gates]
+    columns += [vdd - wave(pmos.get(gate, [])) for gate in gates]
+    with open(folder / name, "w") as handle:
+        for row in range(time.size):
+            handle.write(" ".join(f"{time[row]:.12e} {column[row]:.9e}" for column in columns) + "\n")
+
+
 def tone(amplitude, cycles_in_16, phase=0.0, level=VREF):
     frequency = cycles_in_16 / (16 * TICKS * TICK)
     return lambda t: level + amplitude * math.sin(2 * math.pi * frequency * (t - 2 * TICK) + phase)
@@ -145,6 +192,26 @@ def write_all(folder):
     for name, small in (("ripple_under_floor.txt", 0.008), ("ripple_over_floor.txt", 0.012)):
         segments, residual = ripple(50.0, 60.0, small)
         record(folder, name, segments, residual)
+
+    # 7fs/8 and 3fs/8 in one record, with residuals 46 and 52 dB under the DC gain of 0.98 in
+    # either order, and each tone in turn 10 % short
+    def harmonics(seventh, third, sizes=(0.5, 0.5)):
+        stimulus = lambda t: tone(sizes[0], 14)(t) + tone(sizes[1], 6, 1.0)(t) - VREF
+        residual = lambda s, n: (s == 3) * 0.98 * 0.5 * (10 ** (-seventh / 20) * math.cos(2 * math.pi * 2 * n / 16)
+                                                         + 10 ** (-third / 20) * math.sin(2 * math.pi * 6 * n / 16 + 0.3))
+        return before_tone + [(3, 24, stimulus)], residual
+    for name, seventh, third, sizes in (("harmonics_low_seventh.txt", 46.0, 52.0, (0.5, 0.5)),
+                                        ("harmonics_low_third.txt", 52.0, 46.0, (0.5, 0.5)),
+                                        ("harmonics_short_seventh.txt", 46.0, 52.0, (0.45, 0.5)),
+                                        ("harmonics_short_third.txt", 46.0, 52.0, (0.5, 0.45))):
+        segments, residual = harmonics(seventh, third, sizes)
+        record(folder, name, segments, residual, gain=0.98)
+
+    # sampling edges: E's write 0.3 ns late on its nmos gates and the x(n-2) cap of slot 1 0.5 ns
+    # early on its nmos gate, so 0.8 ns; then the worst pair on the pmos gates; then a write edge missing
+    edges(folder, "edges_nmos.txt", write_delay=(0.3e-9, 0.1e-9), cap_delay={"c4_e": (-0.5e-9, 0.0)})
+    edges(folder, "edges_pmos.txt", write_delay=(0.1e-9, -0.4e-9), cap_delay={"c8_e": (0.2e-9, 0.5e-9)})
+    edges(folder, "edges_missing.txt", missing=17)
 
     # a 2.0 Vpp sine at fs/64 with a second harmonic 62 dB and a third 66 dB down
     frequency = 4e6 / 64
