@@ -149,7 +149,10 @@ Second review
      - high
      - Each element has thirteen switch functions: four inner (early in a write, whole read),
        four write, four read and one feedback.
-     - Logic bench checks the early-before-late order on every write.
+     - rtl/wt_phasegen.sv drives the thirteen element lines (e_i1 to e_i4, e_w1 to e_w4, e_r1
+       to e_r4, e_fb, and the same for O); the logic overlap bench (benches/logic/overlap_tb.sv,
+       run by ``make test``) fails any write or CC late line that opens before its early
+       partner, and any early or late line that is on with its dump line.
    * - 15
      - A tone at exactly fs/2 can be sampled at its zero crossings, so dividing by the known
        amplitude reports a very high rejection.
@@ -158,9 +161,11 @@ Second review
        at the same offset into their segments. The fixed pattern of the switch sequence and
        the tone's residual are separated and the rejection is taken for their sum. The run
        fails unless the sampled input amplitude is 0.5 V within 2 %.
-     - Measurement tests: a zero-crossing record and a one-phase fs/2 record fail, three-phase
-       records at fs/2 and fs/4 give the known tone residual and pattern. rej_fs2_* and
-       rej_fs4_* run outside CI and have not run with three phases yet.
+     - tests/test_measure.py: test_nyquist_at_zero_crossings_fails,
+       test_nyquist_of_one_phase_fails and test_nyquist_needs_three_phases fail the wrong
+       records; test_nyquist_takes_the_worst_phase_and_the_pattern and
+       test_quarter_rate_adds_the_pattern assert the known residual and pattern. rej_fs2_* and
+       rej_fs4_* run outside CI (figures in README).
    * - 16
      - In reset all 20 CCs hang on X while the reset switch closes the summer's loop, a case
        that pm did not cover.

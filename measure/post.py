@@ -20,6 +20,9 @@ from .waves import RecordError, at, crossings, load
 COLUMNS = ["stimulus", "vref", "vout", "valid", "sample", "segment"]
 TICK = 1 / 32e6
 TAPS = 8
+SLOW_SAMPLE = 32 * TICK
+CHECKED = 8   # valid reads held to the settled output after an event
+SETTLED = 3   # last reads of an event that give its settled output
 
 # Switch gates whose opening samples vin in phase A, as the harmonic bench writes them: vdd, the
 # nmos gate lines, then the pmos gate lines in the same order.
@@ -234,17 +237,26 @@ def offset(args):
         print(f"offset_mv = {1000 * np.mean(outputs - vref):.3f}")
 
 
-def first_valid(args):
-    """Error of the first valid output after the last gap in valid, against the last output."""
+def mode_change(args):
+    """Error of the first valid reads after each event (power-up, mode change) against the settled
+    output, which is the mean of the last reads before the next event or the record's end."""
     for path in args.waves:
         run = Run(path)
-        gaps = np.nonzero(np.diff(run.reads) > 1.5 * np.median(np.diff(run.reads)))[0]
-        start = gaps[-1] + 1 if gaps.size else 0
-        if run.reads.size - start < 3:
-            raise RecordError(f"{path}: {run.reads.size - start} reads after the last gap in valid")
-        print(f"first_valid_us = {1e6 * run.reads[start]:.3f}")
-        print(f"first_valid_error_mv = {1000 * (run.outputs[start] - run.outputs[-1]):.3f}")
-        print(f"second_valid_error_mv = {1000 * (run.outputs[start + 1] - run.outputs[-1]):.3f}")
+        breaks = np.nonzero(np.diff(run.reads) > 2 * SLOW_SAMPLE)[0] + 1
+        groups = np.split(np.arange(run.reads.size), breaks)
+        if len(groups) != args.events:
+            raise RecordError(f"{path}: {len(groups)} runs of valid reads, {args.events} expected")
+        for group in groups:
+            if group.size < CHECKED + SETTLED:
+                raise RecordError(f"{path}: {group.size} valid reads after an event, "
+                                  f"{CHECKED + SETTLED} needed")
+            intervals = np.diff(run.reads[group])
+            if np.any(np.abs(intervals - np.median(intervals)) > 0.1 * np.median(intervals)):
+                raise RecordError(f"{path}: valid skips a sample within a run of reads")
+            settled = run.outputs[group[-SETTLED:]].mean()
+            error = run.outputs[group[:CHECKED]] - settled
+            print(f"first_valid_us = {1e6 * run.reads[group[0]]:.3f}")
+            print(f"valid_error_mv = {1000 * np.abs(error).max():.3f}")
 
 
 def rusage(text):
@@ -277,7 +289,7 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     for name, handler in [("function", function), ("dc_gain", dc_gain), ("rejection", rejection),
                           ("tones", tones), ("skew", skew), ("thd", thd), ("offset", offset),
-                          ("first_valid", first_valid), ("stats", stats)]:
+                          ("mode_change", mode_change), ("stats", stats)]:
         command = commands.add_parser(name)
         command.add_argument("waves", nargs="*" if name == "stats" else "+",
                              help="wrdata records, relative to $SIGNOFF_DIR")
@@ -291,6 +303,8 @@ def main(argv=None):
                                  help="cycles of each tone in the record")
             command.add_argument("--length", type=int, default=16)
             command.add_argument("--amplitude", type=float, required=True, help="peak of each tone, volts")
+        if name == "mode_change":
+            command.add_argument("--events", type=int, required=True, help="power-ups and mode changes")
         if name == "thd":
             command.add_argument("--cycles", type=int, default=1)
             command.add_argument("--length", type=int, default=64)

@@ -198,10 +198,19 @@ def test_dc_gain_of_both_modes(records, capsys):
     assert all(float(line.split(" = ")[1]) == pytest.approx(20 * math.log10(0.98), abs=1e-4) for line in lines)
 
 
-def test_first_valid_after_a_gap(records, capsys):
-    result = figures(capsys, ["first_valid", str(records / "valid_gap.txt")])
-    assert result["first_valid_error_mv"] == pytest.approx(3.0, abs=1e-3)
-    assert result["second_valid_error_mv"] == pytest.approx(0.0, abs=1e-3)
+def test_mode_change_checks_the_first_eight_reads_of_each_event(records, capsys):
+    assert post.main(["mode_change", str(records / "mode_change.txt"), "--events", "2"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    errors = [float(line.split(" = ")[1]) for line in lines if line.startswith("valid_error_mv")]
+    starts = [float(line.split(" = ")[1]) for line in lines if line.startswith("first_valid_us")]
+    assert errors == pytest.approx([0.6, 2.0], abs=1e-3)
+    assert starts == pytest.approx([(9 * 8 + 2) * 1e6 / 32e6, (32 * 8 + 2) * 1e6 / 32e6], abs=1e-3)
+
+
+@pytest.mark.parametrize("name, events", [("mode_change.txt", 1), ("mode_change.txt", 3),
+                                          ("mode_change_short.txt", 2), ("mode_change_skip.txt", 2)])
+def test_mode_change_fails_on_a_wrong_count_short_run_or_skip(records, name, events):
+    assert post.main(["mode_change", str(records / name), "--events", str(events)]) == 1
 
 
 def test_inverting_channel_fails(records):

@@ -165,9 +165,16 @@ def write_all(folder):
     # both modes in one record: the levels again as segments 3 and 4
     record(folder, "two_modes.txt", dc + [(3, 10, level(VREF - 1.0)), (4, 10, level(VREF + 1.0))], gain=0.98)
 
-    # valid drops for six samples; the first output after it is 3 mV high
-    record(folder, "valid_gap.txt", [(1, 30, level(VREF + 0.5))], gap=range(10, 16),
-           residual=lambda s, n: 0.003 if n == 15 else 0.0)
+    # a power-up and a mode change: valid waits eight samples, reads 9 to 19, drops for twelve
+    # samples (3 us) and reads 32 to 44. A read shows the residual of the sample before it. The
+    # first event's eight checked reads err by +0.6 and -0.4 mV, the second's by -2.0 and +1.5 mV,
+    # and the ninth read of the second is 5 mV off but is not one of the eight.
+    errors = {8: 0.6e-3, 15: -0.4e-3, 31: -2.0e-3, 38: 1.5e-3, 39: 5e-3}
+    events = dict(gap=set(range(1, 9)) | set(range(20, 32)), residual=lambda s, n: errors.get(n, 0.0))
+    record(folder, "mode_change.txt", [(1, 45, level(VREF + 0.5))], **events)
+    record(folder, "mode_change_short.txt", [(1, 42, level(VREF + 0.5))], **events)
+    events["gap"] = events["gap"] | {36}
+    record(folder, "mode_change_skip.txt", [(1, 45, level(VREF + 0.5))], **events)
 
     # an inverting channel
     record(folder, "inverted.txt", dc, gain=-1.0)
