@@ -1,6 +1,7 @@
 """Runs one ngspice deck of a command bench at the corner that signoff has set up."""
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -34,3 +35,9 @@ def run_ngspice(title, name, body, includes=(), timeout=None, root=None):
     if result.returncode != 0 or re.search(r"^\s*Error|fatal|too small", log, re.M | re.I):
         raise BenchError(f"ngspice failed on {deck}, see {name}.log")
     return folder, log
+
+
+def cpu_seconds():
+    """CPU time of every ngspice run that this process has waited for."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
