@@ -36,8 +36,9 @@ First review
        with an amplifier sized for 62 degrees in its sum phase, and no bench covered it.
      - high
      - Every phase is a design load of wt_amp, with its real switches.
-     - pm bench: element write, E and O read, summer in B, hold and reset, at vout = vref and
-       vref +/- 1 V, full and quarter bias, at every corner.
+     - pm bench: E and O write (O's with E reading into it, both loops live), E and O read,
+       summer in B, hold and reset, built from the real cells and fed from wt_bias, at vout =
+       vref and vref +/- 1 V, full and quarter bias, at every corner.
    * - 3
      - ff_hot, fast mode: the summer's own noise in hold and the element terms reach 177 to
        205 uVrms against 200.
@@ -46,7 +47,8 @@ First review
        the sweep's end (10 GHz), with the share above ten times its closed-loop bandwidth
        printed, and the kT/C terms take the corner's own cap_cmim values.
      - noise command bench at every corner, term by term; labelled an estimate. Integrated to
-       the sweep's end it gives 216 uVrms at ff_hot, so the row is open (signoff/pending).
+       the sweep's end, from the real cells and wt_bias, it gives 218 uVrms at ff_hot, so the
+       row is open (signoff/pending).
    * - 4
      - thd at ff_hot and 3.0 V: the constant-gm bias grows every overdrive, so an output stage
        sized at ss_cold enters triode 0.5 V from a rail. vin could reach vref +/- 1.3 V.
@@ -86,7 +88,8 @@ First review
      - medium
      - The port table bounds vref's source impedance to 150 ohm from DC to fs; every channel
        bench feeds vref through 100 ohm with 2 nF at the pin.
-     - Every channel bench; the run with 10 kohm and 10 pF is outside CI and not run yet.
+     - Every channel bench; the function bench with 10 kohm and 10 pF (outside CI, doc/review-runs.md)
+       gives 18.08 dB against 63.29 dB.
    * - 9
      - vdd up with vddd absent: every cross-coupled shifter settles by mismatch and random
        switches join vin, vref and vout.
@@ -95,7 +98,9 @@ First review
        0.9 V: lines that are closed in reset (CC early, Cf reset, element feedback, summer reset)
        are held closed and all others open, so each amplifier follows vref and no switch joins
        two driven nodes. The shifter is characterised at its own worst case.
-     - Supply sequencing runs (vdd first, vddd first, joint ramp), outside CI and not run yet;
+     - Supply sequencing runs (vdd first, vddd first, joint ramp) outside CI: the open lines stay
+       open, but |I(vref)| peaks at 39 to 56 uA and |I(vin)| at 1.1 uA against 1 uA, so the case
+       stays open in signoff/pending (doc/review-runs.md);
        lvlshift bench at sf, -40 C, 3.6 V, 1.08 V (doc/simulation-cost.md).
    * - 10
      - Reset as first written tied vout to vref through a Cf's use and reset switches, or left
@@ -132,16 +137,19 @@ Second review
      - high
      - valid waits 28 samples in fast mode and 13 in slow mode after reset and after a mode
        change.
-     - Logic bench; dc_gain runs through a fast-to-slow change (outside CI); the mode_change
-       bench for a slow power-up and a slow-to-fast change is not built yet.
+     - Logic bench; dc_gain runs through a fast-to-slow change (outside CI); mode_change bench
+       in CI at every corner (project row mode_change_valid, at most 1 mV): a slow power-up with
+       rst_n released at the end of a 10 us ramp, then a slow-to-fast change.
    * - 13
      - A 2 ns skew between E and the vin CCs passes every fs/8 row but leaves 36.8 dB at the
        seventh harmonic, which aliases onto fs/8.
      - high
      - Sampling lags matched by construction (3 to 6 ps between a write and a vin CC); every
        sampling edge comes from the same tick.
-     - rej_7fs8_fast, a fast-mode tone at 7fs/8 held to 40 dB: the bench runs outside CI, and
-       its project row at every corner is not built yet.
+     - rej_harmonics_fast in CI at every corner: tones at 7fs/8 and 3fs/8 in one record, project
+       rows rej_7fs8_fast and rej_3fs8_fast (at least 40 dB), and the skew between E's write edge
+       and the vin CCs' sampling edges at the switch gates, row sampling_skew_fast (at most
+       0.7 ns). O never samples vin, so its edges are not part of the skew.
    * - 14
      - Nine lines per element cannot open the inner plate before the outer one, so either
        signal-dependent charge reaches taps 4 to 7, or held caps are driven from their outer
@@ -172,4 +180,6 @@ Second review
      - medium
      - In reset the CC dump lines are open and only the early lines are closed, which holds the
        top plates at vref.
-     - pm bench, summer reset phase, both bias settings.
+     - pm bench (benches/pm.py), state sum_reset, built from wt_summer and both wt_delay_bank
+       cells with the lines at their reset levels and fed from wt_bias, at both bias settings
+       and every corner in CI.
