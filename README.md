@@ -32,33 +32,37 @@ Every figure is from the transistor schematic in ngspice, with the phase generat
 | DC gain, function bench | -0.008 dB | +0.038 dB | -0.140 dB | | CI |
 | rejection at fs/8, fast | 60.81 dB | 64.09 dB | 58.64 dB | at least 40 dB (50 dB stretch at tt) | CI |
 | rejection at fs/8, fast, 8 mismatch samples | 58.42 to 60.88 dB | | | at least 40 dB in each | CI |
-| worst phase margin, full bias | 66.6 deg | 68.3 deg | 63.0 deg | at least 55 deg | CI, ideal bias sources |
-| worst phase margin, quarter bias | 75.1 deg | 77.9 deg | 71.5 deg | at least 55 deg | CI, ideal bias sources |
-| output noise, estimate from .noise of each phase (1 kHz to 10 GHz) plus kT/C | 179.05 uVrms | 153.04 uVrms | 216.23 uVrms (unmet) | at most 200 uVrms | CI |
+| worst phase margin, full bias | 66.28 deg | 69.96 deg | 60.27 deg | at least 55 deg | CI, real cells fed from wt_bias |
+| worst phase margin, quarter bias | 74.88 deg | 79.53 deg | 69.15 deg | at least 55 deg | CI, real cells fed from wt_bias |
+| output noise, estimate from .noise of each phase (1 kHz to 10 GHz) plus kT/C, real cells fed from wt_bias | 179.01 uVrms | 151.46 uVrms | 218.41 uVrms (unmet) | at most 200 uVrms | CI |
 | bias settling after a 10 us ramp, fast (mode through a shifter enabled by wt_pgood) | 0 us | 0.79 us | 0 us | at most 5 us | CI |
 | bias settling after a 10 us ramp, slow | 0 us | 0 us | 0 us | at most 5 us | CI |
 | fast/slow bias ratio | 3.998 | 3.998 | 3.997 | 4 within 10% | CI |
 | start-up device gate, running | 4.1 mV | 4.2 mV | 3.6 mV | under 0.1 V | CI |
+| rejection at 7fs/8, fast (project row) | 61.01 dB | 61.01 dB | 59.41 dB | at least 40 dB | CI |
+| rejection at 3fs/8, fast, same record (project row) | 74.30 dB | 81.42 dB | 65.65 dB | at least 40 dB | CI |
+| sampling-edge skew, E write to vin CCs, fast (project row) | 0.055 ns | 0.067 ns | 0.054 ns | at most 0.7 ns | CI |
+| first eight valid reads after a slow power-up, worst error (project row) | 0.017 mV | 0.081 mV | 0.007 mV | at most 1 mV | CI |
+| first eight valid reads after a slow-to-fast change, worst error (project row) | 0.045 mV | 0.146 mV | 0.032 mV | at most 1 mV | CI |
 | wt_bias output, fast mode | 10.01 uA | 7.44 uA | 14.46 uA | | CI |
 | DC gain, fast then slow mode in one transient | -0.010 / -0.011 dB | | | within 0.2 dB | long* |
-| rejection at fs/4, fast | 55.66 dB | | | at least 40 dB | long* |
-| rejection at fs/2, fast, worst of two phases (earlier bench) | 59.52 dB | | | at least 40 dB | long*, 23 us record |
-| rejection at 7fs/8, fast | 59.67 dB | | | at least 40 dB | long*, 16.5 us record |
+| rejection at fs/4, fast, three tone phases | 55.63 dB | | | at least 40 dB | long |
+| rejection at fs/2, fast, three tone phases | 58.54 dB | | | at least 40 dB | long |
 | rejection at fs/8, slow | 87.78 dB | | | at least 40 dB (50 dB stretch) | long*, trapezoidal method |
-| rejection at fs/4, slow | 67.07 dB | | | at least 40 dB | long* |
+| rejection at fs/4, slow, three tone phases | 66.50 dB | | | at least 40 dB | long |
 | THD, 2.0 Vpp at fs/64, 3.0 V | -59.27 dBc | | | at most -60 dBc (unmet) | long* |
 | output offset, no mismatch | +0.945 mV | | | within 8 mV at 3 sigma (stretch) | long* |
 | supply current, channel with the d_cosim phase generator, one frame after valid | 1.819 mA fast, 0.496 mA slow | | | at most 2.4 / 0.7 mA with the phase generator (no total yet) | idd bench parts run on their own at tt, this tree |
 
-The noise bench integrated to ten times each bandwidth before this tree and gave 155/132/189 uVrms; doc/failures/noise-above-ten-bandwidths.md has the change. The idd figures come from the idd bench's channel parts run on their own at tt. The rejection rows at fs/4 and fs/2 now run three tone phases and have not run that way yet, so their figures are from the one- and two-phase benches.
+The noise bench integrated to ten times each bandwidth before this tree and gave 155/132/189 uVrms; doc/failures/noise-above-ten-bandwidths.md has the change. The idd figures come from the idd bench's channel parts run on their own at tt. The rejection benches at fs/4 and fs/2 run the tone at 0, 90 and 180 degrees, and their figures are for the tone residual plus the fixed pattern; rej_fs2_slow has not run that way yet. doc/review-runs.md has these runs and the design review's recorded runs: the vref bound (18.08 dB with vref through 10 kohm and 10 pF) and supply sequencing, where the pin currents miss the 1 uA check.
 
 The channel powers up in its reset state. Until wt_pgood sees vddd above about 0.9 V, every level shifter holds its line where reset puts it: the element feedback switches, the summer's reset switch, the CC early switches and the Cf reset switches closed, and every other switch open. Each amplifier is then a follower of vref, no amplifier runs open-loop, and no switch joins two driven nodes. With rst_n still low, no line moves when pgood rises.
 
 ## Simulation cost
 
-A fast-mode channel run of 12.5 us (the function bench) takes about 1,250 to 1,300 CPU s and 25,000 timepoints on one thread (CI), and a slow-mode rejection run of 45 us takes about 40 CPU minutes. That is well above the plan's 4 and 8 CPU minutes. doc/simulation-cost.md has the profile: 65% of the time is in the PSP model, and the six line-switching instants of each sample, where the 55 shifters and the switches they drive take 40 timepoints of four to five iterations each, set the count. CI therefore runs the function bench at three corners with its planted fault, rej_fs8_fast at three corners with its eight mismatch samples, and the block benches. The other channel benches are in benches/long_runs.toml.
+A fast-mode channel run of 12.5 us (the function bench) takes about 1,250 to 1,300 CPU s and 25,000 timepoints on one thread (CI), and a slow-mode rejection run of 45 us takes about 40 CPU minutes. That is well above the plan's 4 and 8 CPU minutes. doc/simulation-cost.md has the profile: 65% of the time is in the PSP model, and the six line-switching instants of each sample, where the 55 shifters and the switches they drive take 40 timepoints of four to five iterations each, set the count. CI therefore runs the function bench at three corners with its planted fault, rej_fs8_fast at three corners with its eight mismatch samples, mode_change (about 2,450 to 2,630 CPU s a corner) and rej_harmonics_fast (about 1,460 to 1,580) at three corners, and the block benches, of which pm, now built from the real cells, takes about 1,200 to 1,450 CPU s a corner. The other channel benches are in benches/long_runs.toml.
 
-CI (.ci/run on a clean clone with an empty HOME, 8 cores) took 57.8 minutes of wall time on this tree: 42.9 minutes for the spec check's 23 runs, 13.5 minutes for the two planted faults (both caught), and the rest for installing and building. Its verdict is SIGNOFF OPEN, with every open row in signoff/pending.
+CI (.ci/run on a clean clone with an empty HOME, 8 cores) took 108.1 minutes of wall time on commit d9f6728: 90.8 minutes for the spec check's 32 runs, 15.4 minutes for the two planted faults (both caught), and the rest for installing and building. That is inside CI's hard limit of 120 minutes but over the 75-minute budget, and it leaves little room. signoff starts the runs in the order of the specification's rows, so the two project benches start last, after about 37 minutes, and set the end. Its verdict is SIGNOFF OPEN, with every open row in signoff/pending.
 
 ## Tools
 
