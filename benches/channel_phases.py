@@ -2,6 +2,7 @@
 from pathlib import Path
 
 ROOT = Path.cwd()
+IBIAS_DEAD = 0.5e-6     # an amplifier fed less than this has no bias, as on the bias bench
 
 # Closed lines of each static state, from wt_phasegen at sample 0 of the frame. Every other line is
 # open, and each complement line takes the other rail.

@@ -3,14 +3,11 @@ import math
 import os
 import re
 import sys
-from pathlib import Path
 
-from channel_phases import LOOPS, OUTPUT, instance, library, statements
+from channel_phases import IBIAS_DEAD, LOOPS, OUTPUT, ROOT, instance, library, statements
 from command_deck import BenchError, cpu_seconds, run_ngspice as run_deck
 
-ROOT = Path.cwd()
 BOLTZMANN = 1.380649e-23
-IBIAS_DEAD = 0.5e-6     # as on the bias bench
 FREQ_START = 1e3
 FREQ_REFERENCE = 1e6    # mid-band point for the closed-loop gain
 SWEEP_STOP = 10e9

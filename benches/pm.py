@@ -4,12 +4,11 @@ import sys
 
 import numpy as np
 
-from channel_phases import LOOPS, OUTPUT, instance, library
+from channel_phases import IBIAS_DEAD, LOOPS, OUTPUT, instance, library
 from command_deck import BenchError, cpu_seconds, run_ngspice as run_deck
 
 BIASES = {"full": "{vdd}", "quarter": "0"}   # mode line at the shifter's output level
 LEVELS = [0, 1, -1]
-IBIAS_DEAD = 0.5e-6     # as on the bias bench
 LEVEL_RESISTANCE = "10meg"
 SWEEP = "dec 20 10k 3g"
 

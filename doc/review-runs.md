@@ -8,7 +8,7 @@ The function bench was run once with vref fed through 10 kohm and 10 pF in place
 
 | vref network | ripple rejection | DC gain | CPU s |
 | --- | --- | --- | --- |
-| 100 ohm, 2 nF (CI, function bench) | 63.29 dB | -0.008 dB | 1,153 |
+| 100 ohm, 2 nF (CI on commit d9f6728, function bench) | 63.29 dB | -0.008 dB | 1,172 |
 | 10 kohm, 10 pF | 18.08 dB | +0.677 dB | 1,099 |
 
 The signal-dependent charge that the caps draw from vref every sample stays on the weak network, so the residue at fs/8 leaves 18 dB where the bounded source gives 63 dB. An earlier run of the same network on the fs/8 rejection bench gave 17.05 dB. The port table's bound of 150 ohm from DC to fs stands.

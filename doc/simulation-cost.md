@@ -60,4 +60,4 @@ A fast function run now takes about 1,310 CPU s under full load against the refe
 
 ## What runs in CI
 
-With one fast run at 22 to 26 CPU minutes, `signoff run` runs the function bench at three corners with its planted fault, rej_fs8_fast at three corners with its eight mismatch samples, rej_harmonics_fast (tones at 7fs/8 and 3fs/8 with the sampling-edge skew) at three corners, and the block benches (pm, bias, noise). The other channel benches stay in benches/long_runs.toml, run with `make long BENCH=NAME CORNER=CORNER`, and their rows stand in signoff/pending with their best figures. CI took 61.7 minutes on 8 cores (README) before the harmonic bench was added. Its `signoff sim` runs on this tree, made with up to twelve runs on 8 cores, took 1,457, 1,496 and 1,478 CPU s at tt, ss_cold and ff_hot for 14.8 us (29,150 to 30,458 timepoints), and CI has not been timed with them yet.
+With one fast run at 22 to 26 CPU minutes, `signoff run` runs the function bench at three corners with its planted fault, rej_fs8_fast at three corners with its eight mismatch samples, mode_change (a slow power-up over a 10 us ramp and a slow-to-fast change, 44.5 us) and rej_harmonics_fast (tones at 7fs/8 and 3fs/8 with the sampling-edge skew, 14.8 us) at three corners, and the block benches (pm, bias, noise). The other channel benches stay in benches/long_runs.toml, run with `make long BENCH=NAME CORNER=CORNER`, and their rows stand in signoff/pending with their best figures. CI took 57.8 minutes on 8 cores before mode_change and rej_harmonics_fast were added and pm was built from the real cells. On commit d9f6728 it took 108.1 minutes: mode_change took 2,442 to 2,630 CPU s a corner (56,536 to 59,328 timepoints), rej_harmonics_fast 1,462 to 1,578, and pm 1,107 to 1,444. signoff starts the runs in the order of the specification's rows, so the two project benches started last and set the end.
