@@ -8,7 +8,10 @@
 * boundary falls near 34.07 us, after the eleventh slow valid read. The mode pin changes half a
 * microsecond ahead of it, and fast mode then has 28 samples of wait and eleven reads.
 .param ramp=10u release=10.01u mode_change=33.5u mode_after=1
-vstimulus stimulus 0 {vref_level+0.5}
+* The input steps by 1 V at release and at the mode change, so a sample left from before either
+* event shows in the first valid reads.
+vstimulus stimulus 0 pwl(0 {vref_level-0.5} {release} {vref_level-0.5} {release+20n} {vref_level+0.5}
++ {mode_change} {vref_level+0.5} {mode_change+20n} {vref_level-0.5})
 vsegment segment 0 1
 
 .control

@@ -129,12 +129,13 @@ def function(args):
 
 
 def dc_gain(args):
-    """Segments 1 and 2 hold the two levels; a run that changes mode repeats them as 3 and 4."""
+    """Segments 1 and 2 hold the two levels in fast mode, 3 and 4 in slow mode. Both modes must be
+    in the record, so that a run cut before the slow segments fails."""
     for path in args.waves:
         run = Run(path)
-        pairs = [(1, 2), (3, 4)] if 3 in run.segments else [(1, 2)]
-        for first, second in pairs:
-            print(f"gain_db = {spectrum.db(level_gain(run, first, second)):.4f}")
+        gains = [level_gain(run, first, second) for first, second in ((1, 2), (3, 4))]
+        for gain in gains:
+            print(f"gain_db = {spectrum.db(gain):.4f}")
 
 
 def rejection(args):
@@ -238,8 +239,12 @@ def offset(args):
 
 
 def mode_change(args):
-    """Error of the first valid reads after each event (power-up, mode change) against the settled
-    output, which is the mean of the last reads before the next event or the record's end."""
+    """Error of the first valid reads after each event (power-up, mode change) against the
+    settled line of the channel.
+
+    The deck steps the input across each event, so a tap left from before the event shows. Each
+    read is compared with vref + offset + gain (x - vref), where x is the mean of its eight input
+    samples, and gain and offset are fitted to the last reads of every event, at their own levels."""
     for path in args.waves:
         run = Run(path)
         breaks = np.nonzero(np.diff(run.reads) > 2 * SLOW_SAMPLE)[0] + 1
@@ -253,10 +258,24 @@ def mode_change(args):
             intervals = np.diff(run.reads[group])
             if np.any(np.abs(intervals - np.median(intervals)) > 0.1 * np.median(intervals)):
                 raise RecordError(f"{path}: valid skips a sample within a run of reads")
-            settled = run.outputs[group[-SETTLED:]].mean()
-            error = run.outputs[group[:CHECKED]] - settled
+        if np.any(run.newest < TAPS - 1):
+            raise RecordError(f"{path}: a valid read comes before the eighth sample")
+
+        taps = np.array([run.inputs[newest - TAPS + 1:newest + 1].mean() for newest in run.newest])
+        late = np.concatenate([group[-SETTLED:] for group in groups])
+        inputs = taps[late] - run.vref[late]
+        if np.ptp(inputs) < 0.1:
+            raise RecordError(f"{path}: the input is not stepped across the events")
+        gain, offset = np.polyfit(inputs, run.outputs[late] - run.vref[late], 1)
+
+        for group in groups:
+            checked = group[:CHECKED]
+            expected = run.vref[checked] + offset + gain * (taps[checked] - run.vref[checked])
+            error = run.outputs[checked] - expected
             print(f"first_valid_us = {1e6 * run.reads[group[0]]:.3f}")
             print(f"valid_error_mv = {1000 * np.abs(error).max():.3f}")
+        print(f"settled_gain_db = {spectrum.db(gain):.4f}")
+        print(f"settled_offset_mv = {1000 * offset:.3f}")
 
 
 def rusage(text):

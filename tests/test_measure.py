@@ -207,9 +207,24 @@ def test_mode_change_checks_the_first_eight_reads_of_each_event(records, capsys)
     assert starts == pytest.approx([(9 * 8 + 2) * 1e6 / 32e6, (32 * 8 + 2) * 1e6 / 32e6], abs=1e-3)
 
 
+def test_mode_change_finds_an_error_on_reads_five_to_eight(records, capsys):
+    assert post.main(["mode_change", str(records / "mode_change_late_error.txt"), "--events", "2"]) == 0
+    errors = [float(line.split(" = ")[1]) for line in capsys.readouterr().out.splitlines()
+              if line.startswith("valid_error_mv")]
+    assert errors == pytest.approx([1.5, 0.0], abs=1e-3)
+
+
+def test_mode_change_finds_a_stale_tap(records, capsys):
+    assert post.main(["mode_change", str(records / "mode_change_stale_tap.txt"), "--events", "2"]) == 0
+    errors = [float(line.split(" = ")[1]) for line in capsys.readouterr().out.splitlines()
+              if line.startswith("valid_error_mv")]
+    assert errors == pytest.approx([0.0, 125.0], abs=1e-2)
+
+
 @pytest.mark.parametrize("name, events", [("mode_change.txt", 1), ("mode_change.txt", 3),
-                                          ("mode_change_short.txt", 2), ("mode_change_skip.txt", 2)])
-def test_mode_change_fails_on_a_wrong_count_short_run_or_skip(records, name, events):
+                                          ("mode_change_short.txt", 2), ("mode_change_skip.txt", 2),
+                                          ("mode_change_flat.txt", 2)])
+def test_mode_change_fails_on_a_wrong_count_short_run_skip_or_flat_input(records, name, events):
     assert post.main(["mode_change", str(records / name), "--events", str(events)]) == 1
 
 
@@ -217,9 +232,19 @@ def test_inverting_channel_fails(records):
     assert post.main(["dc_gain", str(records / "inverted.txt")]) == 1
 
 
-def test_dc_gain(records, capsys):
-    assert figures(capsys, ["dc_gain", str(records / "two_levels.txt")])["gain_db"] == pytest.approx(
-        20 * math.log10(0.98), abs=1e-4)
+@pytest.mark.parametrize("name", ["two_levels.txt", "two_modes_cut.txt"])
+def test_dc_gain_of_one_mode_fails(records, name):
+    assert post.main(["dc_gain", str(records / name)]) == 1
+
+
+def test_function_gain_other_than_one(records, capsys):
+    result = figures(capsys, ["function", str(records / "ripple_gain.txt")])
+    assert result["dc_gain_db"] == pytest.approx(20 * math.log10(0.98), abs=1e-3)
+    assert result["ripple_rejection_db"] == pytest.approx(41.0 + 20 * math.log10(0.98), abs=0.01)
+
+
+def test_offset(records, capsys):
+    assert figures(capsys, ["offset", str(records / "offset.txt")])["offset_mv"] == pytest.approx(1.5, abs=1e-3)
 
 
 @pytest.mark.parametrize("name", ["truncated.txt", "garbled.txt", "nan_row.txt", "absent.txt"])

@@ -164,20 +164,36 @@ def write_all(folder):
 
     # both modes in one record: the levels again as segments 3 and 4
     record(folder, "two_modes.txt", dc + [(3, 10, level(VREF - 1.0)), (4, 10, level(VREF + 1.0))], gain=0.98)
+    text = (folder / "two_modes.txt").read_text().splitlines()
+    cut = next(index for index, line in enumerate(text) if float(line.split()[-1]) == 3)
+    (folder / "two_modes_cut.txt").write_text("\n".join(text[:cut]) + "\n")
 
     # a power-up and a mode change: valid waits eight samples, reads 9 to 19, drops for twelve
-    # samples (3 us) and reads 32 to 44. A read shows the residual of the sample before it. The
-    # first event's eight checked reads err by +0.6 and -0.4 mV, the second's by -2.0 and +1.5 mV,
-    # and the ninth read of the second is 5 mV off but is not one of the eight.
+    # samples (3 us) and reads 32 to 44. A read shows the residual of the sample before it. The input
+    # sits at vref - 0.5 V before the power-up, vref + 0.5 V after it and vref - 0.5 V again from
+    # sample 22. The first event's eight checked reads err by +0.6 and -0.4 mV, the second's by -2.0
+    # and +1.5 mV, and the ninth read of the second is 5 mV off but is not one of the eight.
     errors = {8: 0.6e-3, 15: -0.4e-3, 31: -2.0e-3, 38: 1.5e-3, 39: 5e-3}
     events = dict(gap=set(range(1, 9)) | set(range(20, 32)), residual=lambda s, n: errors.get(n, 0.0))
-    record(folder, "mode_change.txt", [(1, 45, level(VREF + 0.5))], **events)
-    record(folder, "mode_change_short.txt", [(1, 42, level(VREF + 0.5))], **events)
-    events["gap"] = events["gap"] | {36}
-    record(folder, "mode_change_skip.txt", [(1, 45, level(VREF + 0.5))], **events)
+    stepped = [(1, 1, level(VREF - 0.5)), (1, 21, level(VREF + 0.5)), (1, 23, level(VREF - 0.5))]
+    record(folder, "mode_change.txt", stepped, gain=0.98, **events)
+    record(folder, "mode_change_short.txt", stepped[:2] + [(1, 20, level(VREF - 0.5))], **events)
+    record(folder, "mode_change_flat.txt", [(1, 45, level(VREF + 0.5))], **events)
+    skipped = dict(events, gap=events["gap"] | {36})
+    record(folder, "mode_change_skip.txt", stepped, **skipped)
+
+    # the same events with reads 5 to 8 of the power-up 1.5 mV high, and with the first two fast
+    # reads still holding one sample of the old level (1 V above the new one) in place of a new one
+    late = dict(events, residual=lambda s, n: 1.5e-3 * (12 <= n <= 15))
+    record(folder, "mode_change_late_error.txt", stepped, **late)
+    stale = dict(events, residual=lambda s, n: 1.0 / 8 * (31 <= n <= 32))
+    record(folder, "mode_change_stale_tap.txt", stepped, **stale)
+
+    # a level at vref with the output 1.5 mV high
+    record(folder, "offset.txt", [(1, 12, level(VREF))], residual=lambda s, n: 1.5e-3, gain=0.98)
 
     # an inverting channel
-    record(folder, "inverted.txt", dc, gain=-1.0)
+    record(folder, "inverted.txt", dc + [(3, 10, level(VREF - 1.0)), (4, 10, level(VREF + 1.0))], gain=-1.0)
 
     # the tone sits at fs/4 where the bench asks for fs/8
     record(folder, "swapped_tone.txt", before_tone + [(3, 24, tone(0.5, 4))])
@@ -193,6 +209,9 @@ def write_all(folder):
     record(folder, "ripple_low_first.txt", segments, residual)
     segments, residual = ripple(55.0, 41.0)
     record(folder, "ripple_low_second.txt", segments, residual)
+    # as ripple_low_first, through a DC gain of 0.98
+    segments, residual = ripple(41.0, 55.0)
+    record(folder, "ripple_gain.txt", segments, residual, gain=0.98)
 
     # a 3fs/8 tone at 0.8 % and at 1.2 % of the fs/8 tone, with a 3fs/8 residual 60 dB under the
     # fs/8 tone: only the tone above the 1 % floor counts
@@ -232,9 +251,10 @@ def write_all(folder):
     small = lambda t: VREF + 0.9 * math.sin(2 * math.pi * frequency * (t - 2 * TICK))
     record(folder, "thd_small_sine.txt", [(1, 80, small)])
 
-    # a record cut in the middle of a line, and one with a garbled row
+    # a record of one mode only, and records of both modes cut in the middle of a line, with a
+    # garbled row and with a NaN
     record(folder, "two_levels.txt", dc, gain=0.98)
-    text = (folder / "two_levels.txt").read_text()
+    text = (folder / "two_modes.txt").read_text()
     lines = text.splitlines()
     (folder / "truncated.txt").write_text("\n".join(lines[:300] + [lines[300][: len(lines[300]) // 2]]))
     garbled = list(lines)
