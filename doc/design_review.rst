@@ -183,3 +183,36 @@ Second review
      - pm bench (benches/pm.py), state sum_reset, built from wt_summer and both wt_delay_bank
        cells with the lines at their reset levels and fed from wt_bias, at both bias settings
        and every corner in CI.
+
+Review of the landed benches
+----------------------------
+
+The landed benches and measurement code were read and tried on constructed records. Findings 17
+to 19 and 22 to 28 of that review are taken with later work and are not entered here yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 20
+     - dc_gain read the slow pair only when the record held a slow segment, so a record cut
+       before the slow segments printed one fast gain and passed.
+     - medium
+     - Both modes are required; a record without the slow segments fails.
+     - tests/test_measure.py: test_dc_gain_of_one_mode_fails with a one-mode record and a
+       two-mode record cut on a line boundary before the slow segments.
+   * - 21
+     - mode_change took its settled output three reads after the eight it checks, with a DC
+       input, so a stale tap could not show and a slow tail read low.
+     - medium
+     - The input steps by 1 V at release and at the mode change. Each checked read is held to
+       vref + offset + gain times the mean of its own eight input samples, with gain and offset
+       fitted to the last three reads of both events at their two levels. A tail much slower
+       than the run is still seen only in part, because the fit's reads carry it too.
+     - tests/test_measure.py: an error on reads 5 to 8, a stale tap of the old level in the first
+       fast reads (125 mV), and an input that is not stepped, which fails.

@@ -13,7 +13,9 @@ set xtrtol=5
 save v(vout) v(vref) v(valid) i(vref_pin) i(vstimulus)
 tran 10n 7.5u
 meas tran vref_mean_ua avg i(vref_pin) from=5.5u to=7u
-meas tran vref_peak_ua max abs(i(vref_pin)) from=5.5u to=7u
+* meas takes a vector, not an expression
+let vref_current = abs(i(vref_pin))
+meas tran vref_peak_ua max vref_current from=5.5u to=7u
 meas tran vin_mean_ua avg i(vstimulus) from=5.5u to=7u
 meas tran vout_in_reset find v(vout) at=6.9u
 meas tran vref_in_reset find v(vref) at=6.9u

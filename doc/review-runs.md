@@ -38,3 +38,17 @@ The tones at fs/4 and fs/2 now run at 0, 90 and 180 degrees and are read at the 
 | rej_fs4_slow | 224.25 uV | 11.46 uV | 66.50 dB | 4,329 |
 
 rej_fs2_slow was not run, because its 97.5 us record did not fit the session's time.
+
+## Reset while running (finding 10)
+
+The channel ran in fast mode at tt with vin at vref + 0.5 V and rst_n pulled low from 5 to 7 us (bench `reset`, `signoff sim benches/long_runs.toml reset --corner tt` on commit 2d38c84 with the bench's peak measurement repaired). The currents are taken from 5.5 to 7 us, after the lines have settled into their reset state.
+
+| figure | value |
+| --- | --- |
+| mean current out of vref | -0.10 nA |
+| peak current out of vref | 1.70 nA |
+| mean current out of the input source | -2.2 pA |
+| vout - vref at 6.9 us | -0.01 mV |
+| valid in reset | 0 V |
+
+In reset the summer holds vout at vref and no path joins vref to a driven node: the vref current stays at the leakage of the open switches.
