@@ -108,8 +108,9 @@ First review
      - low to medium
      - One X-to-vout reset switch; in reset both Cf are in reset, the element amplifiers are in
        unity gain, and no pair of lines that joins two driven nodes is on together.
-     - Logic bench over reset, mode changes and both modes; channel run with rst_n low for
-       2 us and the vref current printed, outside CI and not run yet.
+     - Logic bench over reset, mode changes and both modes; channel run at tt with rst_n low
+       for 2 us, outside CI (doc/review-runs.md): the vref current peaks at 1.7 nA in reset and
+       vout sits 0.01 mV from vref.
    * - 11
      - Offset stretch: the summer's sigma times two is 7.8 mV at three sigma before its
        systematic part.
