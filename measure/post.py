@@ -259,6 +259,21 @@ def mode_change(args):
             print(f"valid_error_mv = {1000 * np.abs(error).max():.3f}")
 
 
+def instants(args):
+    """Spread of the sampling instants against the tick grid: the latest minus the earliest offset
+    of an instant from its grid point, with the grid placed on the first instant."""
+    for path in args.waves:
+        waves = load(path, COLUMNS)
+        high = waves["sample"].max()
+        if high < 0.5:
+            raise RecordError(f"{path}: the sampling line never rises")
+        times = crossings(waves["time"], waves["sample"], high / 2, rising=False)
+        if times.size < 2:
+            raise RecordError(f"{path}: {times.size} sampling instants, two needed")
+        offsets = times - times[0] - TICK * np.rint((times - times[0]) / TICK)
+        print(f"sampling_spread_ps = {1e12 * (offsets.max() - offsets.min()):.2f}")
+
+
 def rusage(text):
     """(CPU seconds, timepoints) of each transient run in an ngspice log, as rusage printed them."""
     times = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", text)
@@ -289,7 +304,7 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     for name, handler in [("function", function), ("dc_gain", dc_gain), ("rejection", rejection),
                           ("tones", tones), ("skew", skew), ("thd", thd), ("offset", offset),
-                          ("mode_change", mode_change), ("stats", stats)]:
+                          ("mode_change", mode_change), ("stats", stats), ("instants", instants)]:
         command = commands.add_parser(name)
         command.add_argument("waves", nargs="*" if name == "stats" else "+",
                              help="wrdata records, relative to $SIGNOFF_DIR")

@@ -243,3 +243,14 @@ def test_falling_and_rising_edges_differ():
 def test_empty_record_fails():
     with pytest.raises(RecordError):
         spectrum.amplitude([1.0, 2.0], 1)
+
+
+@pytest.mark.parametrize("name, spread", [("instants_late_first.txt", 12.0), ("instants_early_first.txt", 12.0),
+                                          ("instants_first_late.txt", 9.0)])
+def test_sampling_spread(records, capsys, name, spread):
+    assert figures(capsys, ["instants", str(records / name)])["sampling_spread_ps"] == pytest.approx(spread, abs=0.01)
+
+
+@pytest.mark.parametrize("name", ["instants_one_edge.txt", "garbled.txt", "absent.txt"])
+def test_sampling_spread_of_a_broken_record_fails(records, name):
+    assert post.main(["instants", str(records / name)]) == 1

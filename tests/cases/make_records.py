@@ -98,6 +98,24 @@ def edges(folder, name, samples=26, write_delay=(0.0, 0.0), cap_delay={}, missin
             handle.write(" ".join(f"{time[row]:.12e} {column[row]:.9e}" for column in columns) + "\n")
 
 
+def sampling_edges(folder, name, falls, rises=None, samples=20):
+    """The sampling line alone, in the column layout of a channel record. Its falling edge sits at
+    the end of tick 1 of each sample and its rising edge a quarter tick into the sample, each moved
+    by the seconds that falls or rises gives for that sample; the other columns hold still."""
+    rises = rises or {}
+    ramp = 0.2e-9
+    points = [(0.0, 0.0)]
+    for n in range(samples):
+        start = n * TICKS * TICK
+        for instant, level in ((start + TICK / 4 + rises.get(n, 0.0), VDDD), (start + 2 * TICK + falls.get(n, 0.0), 0.0)):
+            points += [(instant - ramp / 2, VDDD - level), (instant + ramp / 2, level)]
+    points.append((samples * TICKS * TICK, 0.0))
+    with open(folder / name, "w") as handle:
+        for time, line in points:
+            row = (VREF, VREF, VREF, 0.0, line, 1.0)
+            handle.write(" ".join(f"{time:.15e} {value:.9e}" for value in row) + "\n")
+
+
 def tone(amplitude, cycles_in_16, phase=0.0, level=VREF):
     frequency = cycles_in_16 / (16 * TICKS * TICK)
     return lambda t: level + amplitude * math.sin(2 * math.pi * frequency * (t - 2 * TICK) + phase)
@@ -231,6 +249,14 @@ def write_all(folder):
     record(folder, "thd_nyquist.txt", [(1, 80, sine)], residual=lambda s, n: 1e-3 * (-1) ** n)
     small = lambda t: VREF + 0.9 * math.sin(2 * math.pi * frequency * (t - 2 * TICK))
     record(folder, "thd_small_sine.txt", [(1, 80, small)])
+
+    # sampling instants 7 ps late and 5 ps early, in both orders, then with the first instant
+    # itself 6 ps late; a rising edge 40 ps late must not count. A line that falls once fails.
+    late_rise = {5: 40e-12}
+    sampling_edges(folder, "instants_late_first.txt", {3: 7e-12, 11: -5e-12}, late_rise)
+    sampling_edges(folder, "instants_early_first.txt", {3: -5e-12, 11: 7e-12}, late_rise)
+    sampling_edges(folder, "instants_first_late.txt", {0: 6e-12, 9: -3e-12}, late_rise)
+    sampling_edges(folder, "instants_one_edge.txt", {}, samples=1)
 
     # a record cut in the middle of a line, and one with a garbled row
     record(folder, "two_levels.txt", dc, gain=0.98)
