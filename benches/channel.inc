@@ -37,8 +37,17 @@ vdd vdd 0 pwl(0 0 {vdd_start} 0 {vdd_start+0.05*ramp} {0.05*vdd} {vdd_start+0.1*
 vddd vddd 0 pwl(0 {vddd_from} {vddd_start} {vddd_from} {vddd_start+vddd_ramp} {vddd})
 
 * CLOCK, MODE AND RESET
-* The clock starts once the supplies are up, on the same tick grid.
-vclock clock_source 0 pulse(0 {vddd} {4*tick} 1n 1n {tick/2-1n} {tick})
+* The clock starts once the supplies are up, on the same tick grid, with 1 ns edges.
+* The phase generator's bridge sees an edge at the first timepoint past vddd/2, so the clock is a
+* behavioural source, whose corners set no breakpoints, and clock_marks puts one breakpoint on each
+* edge, mark_lead after it crosses vddd/2. That holds every edge, and the sampling instants, to the
+* tick grid. A pulse source's two breakpoints an edge left the step history to pick the timepoint
+* after the crossing, which moved the sampling instants by 0.3 ns and cost ten timepoints an edge.
+.param edge=1n mark_lead=1p
+bclock clock_source 0 v = time < 4*tick ? 0 : vddd*max(0, min(1, min(
++ (time + mark_lead - tick*floor((time + mark_lead)/tick))/edge,
++ (tick/2 + edge - (time + mark_lead - tick*floor((time + mark_lead)/tick)))/edge)))
+vclock_marks clock_marks 0 pwl(0 0 {tick/2} 1 {tick} 0) r=0 td={4*tick + edge/2}
 rclock clock_source clk 50
 * A deck that changes mode sets mode_change and mode_after after this file.
 .param mode_change=1 mode_after={1-fast}
