@@ -51,12 +51,41 @@ Each try ran the same 3.5 us (first table) or the whole tt function bench (secon
 
 The trapezoidal method moves the rejection by 1.0 to 2.4 dB, so it is not kept; the solver settings stay at gear with `xtrtol=5`. Looser charge and relative tolerances stop the run where a latch resolves within one long step, and the clock through a DAC bridge lets the sampling edge wander with the step, so neither is kept either. Moving the end of the function record from 13.5 to 12.5 us reads the first 16 valid outputs in place of the last 16 and moves the rejection by 0.012 dB, so it is kept.
 
+## Clock edges
+
+The phase generator's input bridge sees a clk edge at the first accepted timepoint past vddd/2. With the pulse clock each edge set two breakpoints, so the step was cut to a tenth twice an edge, and which timepoint came first after the crossing depended on the step carried into the edge. The sampling instants then moved by 0.30 ns (the failure note on the clock edge's timepoints has the pattern). The clock is now a behavioural source with the same 1 ns edges, whose corners set no breakpoints, and clock_marks sets one breakpoint 1 ps after each edge crosses vddd/2. A quiet tick then takes 10 timepoints, against 17 to 21 with the pulse clock.
+
+We ran each try on the first 3.5 us of the tt function deck (fast mode) and on its first 6 us with fast=0 (slow mode), two ngspice runs at a time, with the unchanged deck of commit 2614131 as the reference. The spread of the sampling instants is the latest minus the earliest offset of an instant from the tick grid (`measure.post instants`), and the edges' spread is the same for the first timepoint past vddd/2 on each clk edge. Ratios are against the reference of the same batch.
+
+| clock | mode | batch | CPU s | timepoints | iterations | sampling instants spread | rising, falling edges spread |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| pulse, 1 ns edges (reference) | fast | 1 | 201.1 | 5,423 | 18,031 | 300 ps | 471 ps, 245 ps |
+| marks on both edges | fast | 1 | 178.4 (0.887) | 4,298 (0.793) | 16,194 (0.898) | 0.00 ps | 0.0 ps, 0.0 ps |
+| pulse, 1 ns edges (reference) | slow | 2 | 182.8 | 5,995 | 17,734 | 300 ps | 342 ps, 164 ps |
+| marks on both edges | slow | 2 | 141.3 (0.773) | 3,735 (0.623) | 13,748 (0.775) | 0.00 ps | 0.0 ps, 0.0 ps |
+| pulse, 1 ns edges (reference) | fast | 3 | 257.7 | 5,423 | 18,031 | 300 ps | 471 ps, 245 ps |
+| marks on rising edges only | fast | 3 | 219.4 (0.851) | 3,908 (0.721) | 15,436 (0.856) | 0.00 ps | 0.0 ps, 9,887 ps |
+| pulse, 1 ns edges (reference) | slow | 3 | 262.9 | 5,995 | 17,734 | 300 ps | 342 ps, 164 ps |
+| marks on rising edges only | slow | 3 | 185.2 (0.704) | 3,010 (0.502) | 12,315 (0.694) | 0.00 ps | 0.0 ps, 9,245 ps |
+
+Marks on the rising edges alone save more, and the logic's flip-flops act on rising edges only, but the falling edge is then seen up to 9.9 ns late and the clock gate's latch opens on it. That try is not kept. Batch 3 ran on a busier machine, so its CPU figures compare only with each other; its timepoints and iterations repeat exactly from run to run.
+
+The whole function bench at tt (`signoff sim signoff/whisper_tap.toml function --corner tt`) ran with the marks (commit 03f398d) beside the reference (commit 2614131).
+
+| function bench at tt, 12.5 us | CPU s | timepoints | iterations | ripple rejection | DC gain | sampling instants spread |
+| --- | --- | --- | --- | --- | --- | --- |
+| reference, pulse clock | 892.7 | 24,737 | 83,699 | 63.293 dB | -0.0081 dB | 300 ps |
+| marks on both edges | 840.3 (0.941) | 20,744 (0.839) | 78,255 (0.935) | 63.303 dB | -0.0104 dB | 0.00 ps |
+
+Fast mode gains less than slow mode, because the timepoints that the marks save are quiet ones of one or two iterations, while the six line-switching instants of each sample take four to five iterations a timepoint and stay as they were.
+
 ## What we kept
 
 - wt_lvlshift went from 20 to 16 devices. Its q-side pull-down takes the logic output itself, which drops the second input inverter, and its force device takes the enable's complement from wt_pgood, which drops the enable inverter from each of the 55 shifters. At sf, -40 C, vdd 3.6 V and vddd 1.08 V (the lvlshift bench) the delay is 0.86 ns (0.98 ns before), the rise-to-fall skew 0.107 ns (0.112 ns) and the load spread 0.132 ns (0.132 ns). The channel has 1,266 MOS devices, 880 of them in shifters.
+- The channel clock is a behavioural source with one breakpoint on each edge (clock_marks), which holds the sampling instants to the tick grid and cuts a run by 6% of CPU in fast mode and 23% in slow mode.
 - The function record ends at 12.5 us, and the fast rejection tones start after sample 28, right after the two DC reads, so their records end at 14.8 us (21.25 us with the second fs/2 phase).
 
-A fast function run now takes about 1,310 CPU s under full load against the reference's 1,540, far from the plan's 240 s. The limit is the device evaluations at the six switching instants of each sample, which we have not found a way to reduce without changing the design or the accuracy. The next candidates are a clock whose edges do not leave ngspice's step at a tenth after each breakpoint while keeping the sampling edge fixed (worth about a third of the timepoints in fast mode and three quarters in slow mode), and fewer devices per shifter through complementary logic outputs.
+Before the clock marks a fast function run took about 1,310 CPU s under full load against the reference's 1,540, and the marks take another 6% off, which is still far from the plan's 240 s. The limit is the device evaluations at the six switching instants of each sample, which we have not found a way to reduce without changing the design or the accuracy. With the clock marks a quiet tick costs 10 timepoints, so what is left in fast mode is the switching instants. The next candidate is fewer devices per shifter through complementary logic outputs.
 
 ## What runs in CI
 
