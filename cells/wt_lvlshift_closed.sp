@@ -1,16 +1,12 @@
 .subckt wt_lvlshift_closed in en enb out outb vddd vdd vss
 
-* INPUT INVERTER
-* The q side pull-down takes the logic output itself, so one inverter gives both polarities.
-xinputn inb in vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1        $ as in wt_lvlshift
-xinputp inb in vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1      $ as in wt_lvlshift
-
 * LATCH
+* The p side pull-down has its gate on vddd and its source on the logic line, as in wt_lvlshift.
 * While disabled, q is forced low, so out is high and the switch it drives is closed. en and enb
 * come from wt_pgood, shared by every shifter.
 xpullq q in vss vss sg13_hv_nmos w=4u l=0.45u ng=2             $ as in wt_lvlshift
-xgate stack en vss vss sg13_hv_nmos w=4u l=0.45u ng=2          $ as the pull-down, so the stack costs little
-xpullp p inb stack vss sg13_hv_nmos w=4u l=0.45u ng=2          $ as the q side
+xpullp p vddd stack vss sg13_hv_nmos w=4u l=0.45u ng=2         $ as the q side
+xgate stack en in vss sg13_hv_nmos w=8u l=0.45u ng=2           $ as xline in wt_lvlshift, cuts the line off the latch while disabled
 xforce q enb vss vss sg13_hv_nmos w=1u l=0.45u ng=1            $ full vdd gate, beats the keeper during a supply ramp
 xkeepq q p vdd vdd sg13_hv_pmos w=0.5u l=1u ng=1               $ weak and long, so a 1.08 V pull-down wins
 xkeepp p q vdd vdd sg13_hv_pmos w=0.5u l=1u ng=1               $ as the q side

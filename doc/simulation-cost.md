@@ -40,6 +40,8 @@ Each try ran the same 3.5 us (first table) or the whole tt function bench (secon
 | bridge edges 500 ps | 287 | 5,515 | 19,286 | slower |
 | clock from a digital oscillator through a DAC bridge | 239 | 2,656 | 10,837 | threshold crossing up to 0.5 ns late, varying with the step |
 | 16-device shifter, gear, xtrtol 7 | 185 | 5,010 | 16,875 | 11 ms an iteration |
+| reference of a later batch (2614131: 16-device shifter, gear, xtrtol 5) | 192.2 | 5,423 | 18,031 | reference of the row below |
+| 15 and 14-device shifters (line-driven p-side pull-down), same batch | 179.5 | 5,407 | 17,871 | 0.934 of its reference, 10.0 ms an iteration against 10.7 |
 
 | function bench at tt | CPU s | timepoints | ripple rejection | DC gain |
 | --- | --- | --- | --- | --- |
@@ -48,6 +50,8 @@ Each try ran the same 3.5 us (first table) or the whole tt function bench (secon
 | 16-device shifter, closed feedback shifters, input ramp (gear, xtrtol 5), 13.5 us | 1,365 | 27,080 | 64.154 dB | -0.0032 dB |
 | as above, 12.5 us | 1,314 | 24,909 | 64.142 dB | -0.0032 dB |
 | as above with the trapezoidal method, 12.5 us | 1,039 | 19,674 | 66.503 dB | -0.0065 dB |
+| reference of a later batch (2614131), 12.5 us | 903.1 | 24,737 | 63.293 dB | -0.0081 dB |
+| 15 and 14-device shifters, same batch, 12.5 us | 851.4 | 24,769 | 65.626 dB | -0.0127 dB |
 
 The trapezoidal method moves the rejection by 1.0 to 2.4 dB, so it is not kept; the solver settings stay at gear with `xtrtol=5`. Looser charge and relative tolerances stop the run where a latch resolves within one long step, and the clock through a DAC bridge lets the sampling edge wander with the step, so neither is kept either. Moving the end of the function record from 13.5 to 12.5 us reads the first 16 valid outputs in place of the last 16 and moves the rejection by 0.012 dB, so it is kept.
 
