@@ -8,7 +8,7 @@
 xpullq q in stack vss sg13_hv_nmos w=4u l=0.45u ng=2           $ 1.08 V gate beats the keeper at sf -40 C, next size down is on the cliff
 xgate stack en vss vss sg13_hv_nmos w=4u l=0.45u ng=2          $ as the pull-down, so the stack costs little
 xpullp p vddd source vss sg13_hv_nmos w=4u l=0.45u ng=2        $ as the q side, same 1.08 V drive
-xline source en in vss sg13_hv_nmos w=8u l=0.45u ng=2          $ 1.02 ns delay at sf -40 C, 1.11 ns at 4 um
+xline source en in vss sg13_hv_nmos w=8u l=0.45u ng=2          $ 1.04 ns delay at sf -40 C, 1.11 ns at 4 um
 xforce p enb vss vss sg13_hv_nmos w=1u l=0.45u ng=1            $ full vdd gate, beats the keeper during a supply ramp
 xkeepq q p vdd vdd sg13_hv_pmos w=0.5u l=1u ng=1               $ weak and long, so a 1.08 V pull-down wins
 xkeepp p q vdd vdd sg13_hv_pmos w=0.5u l=1u ng=1               $ as the q side

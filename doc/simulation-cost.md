@@ -57,10 +57,21 @@ The trapezoidal method moves the rejection by 1.0 to 2.4 dB, so it is not kept; 
 
 ## What we kept
 
-- wt_lvlshift went from 20 to 16 devices. Its q-side pull-down takes the logic output itself, which drops the second input inverter, and its force device takes the enable's complement from wt_pgood, which drops the enable inverter from each of the 55 shifters. At sf, -40 C, vdd 3.6 V and vddd 1.08 V (the lvlshift bench) the delay is 0.86 ns (0.98 ns before), the rise-to-fall skew 0.107 ns (0.112 ns) and the load spread 0.132 ns (0.132 ns). The channel has 1,266 MOS devices, 880 of them in shifters.
+- wt_lvlshift went from 20 to 16 devices. Its q-side pull-down takes the logic output itself, which drops the second input inverter, and its force device takes the enable's complement from wt_pgood, which drops the enable inverter from each of the 55 shifters. At sf, -40 C, vdd 3.6 V and vddd 1.08 V (the lvlshift bench) the delay is 0.86 ns (0.98 ns before), the rise-to-fall skew 0.107 ns (0.112 ns) and the load spread 0.132 ns (0.132 ns).
+- wt_lvlshift then went to 15 devices and wt_lvlshift_closed to 14. The p-side pull-down has its gate on vddd and its source on the logic line, through an enable device, so it conducts only while the line is low and the last input inverter is gone. The channel has 1,187 MOS devices, 801 of them in the 31 open and 24 closed shifters (1,266 and 880 before). A 10-device shifter with one output stage and the 15-device shifter without the enable device in the line's path both failed on the block, and each has a failure note.
+
+| lvlshift bench, wt_lvlshift | delay | rise-to-fall skew | load spread |
+| --- | --- | --- | --- |
+| sf, -40 C, 3.6 V, vddd 1.08 V | 1.036 ns (0.864) | 0.060 ns (0.107) | 0.132 ns (0.132) |
+| tt | 0.884 ns (0.879) | 0.181 ns (0.196) | 0.155 ns (0.155) |
+| ss_cold | 1.102 ns (1.071) | 0.171 ns (0.185) | 0.176 ns (0.176) |
+| ff_hot | 0.852 ns (0.843) | 0.194 ns (0.218) | 0.150 ns (0.151) |
+
+  The figures come from `signoff sim` of the lvlshift bench through a scratch configuration that adds the bench and an sf corner, on ebb226b, and those in parentheses from the same run on 2614131. The falling line edge is slower through the series enable device, and the skew is lower because the p side no longer waits for an input inverter. wt_lvlshift_closed, on a copy of the bench, gives 1.024 ns, 0.083 ns and 0.132 ns at sf, -40 C (0.953, 0.112 and 0.133 ns before) and 0.897, 0.209 and 0.155 ns at tt (0.936, 0.212 and 0.155 ns). Static current stays below 3 nA from vdd at every corner and drops from vddd, and the disabled and supply-ramp figures are within 1 mV of the old ones.
+- In the same batch as a reference run of 2614131, the whole function bench at tt (`signoff sim signoff/whisper_tap.toml function --corner tt` on ebb226b) took 0.943 of the reference's CPU time (table above, 83,196 iterations against 83,699), and rej_harmonics_fast at tt took 1,250.1 CPU s against 1,345.1 (0.929, 29,210 timepoints against 29,150, 98,524 iterations against 99,391). The rejection at 7fs/8 is 58.826 dB (61.013 dB), at 3fs/8 72.408 dB (74.297 dB), and the sampling-edge skew 0.028 ns (0.055 ns). The ripple rejection of the function bench rose to 65.626 dB (63.293 dB) and its DC gain moved from -0.0081 to -0.0127 dB.
 - The function record ends at 12.5 us, and the fast rejection tones start after sample 28, right after the two DC reads, so their records end at 14.8 us (21.25 us with the second fs/2 phase).
 
-A fast function run now takes about 1,310 CPU s under full load against the reference's 1,540, far from the plan's 240 s. The limit is the device evaluations at the six switching instants of each sample, which we have not found a way to reduce without changing the design or the accuracy. The next candidates are a clock whose edges do not leave ngspice's step at a tenth after each breakpoint while keeping the sampling edge fixed (worth about a third of the timepoints in fast mode and three quarters in slow mode), and fewer devices per shifter through complementary logic outputs.
+A fast function run took about 1,310 CPU s under full load against the reference's 1,540 with the 16-device shifter, and the line-driven pull-down takes about 6% off that, still far from the plan's 240 s. The limit is the device evaluations at the six switching instants of each sample, which we have not found a way to reduce without changing the design or the accuracy. The next candidates are a clock whose edges do not leave ngspice's step at a tenth after each breakpoint while keeping the sampling edge fixed (worth about a third of the timepoints in fast mode and three quarters in slow mode), and fewer shifter devices. Complementary logic outputs alone would not get there, because a shifter with one output stage skews its gate edges (see the failure note on it).
 
 ## What runs in CI
 
