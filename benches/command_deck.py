@@ -37,6 +37,46 @@ def run_ngspice(title, name, body, includes=(), timeout=None, root=None):
     return folder, log
 
 
+def nodesets(path):
+    """Node voltages of an ASCII raw file of one operating point, as nodesets.
+
+    The PSP models' internal nodes take no nodeset and are left out."""
+    text = path.read_text().splitlines()
+    variables, values = text.index("Variables:"), text.index("Values:")
+    vectors = [line.split() for line in text[variables + 1:values]]
+    numbers = " ".join(text[values + 1:]).split()[1:]
+    if len(numbers) != len(vectors):
+        raise BenchError(f"{path.name}: {len(numbers)} values for {len(vectors)} vectors")
+    lines = []
+    for (_, name, kind), number in zip(vectors, numbers):
+        if kind == "voltage" and "#" not in name:
+            node = name[2:-1] if name.startswith("v(") else name
+            lines.append(f".nodeset v({node})={number}")
+    return lines
+
+
+def seeded(title, name, body, control):
+    """Runs BODY with CONTROL from nodesets at BODY's own operating point.
+
+    Every AC or noise analysis solves the operating point again, by gmin stepping from scratch where
+    the Newton steps fail at the first iteration. An op-only run of the same circuit first gives
+    the nodesets, from which each later solution takes a few Newton steps."""
+    seed = [".control", "set num_threads=1", "op", "set filetype=ascii", f"write {name}_seed.raw", ".endc"]
+    folder, log = run_ngspice(title, f"{name}_seed", body + "\n".join(seed) + "\n")
+    check_operating_point(f"{name}_seed", log)
+    start = nodesets(folder / f"{name}_seed.raw")
+    folder, log = run_ngspice(title, name, body + "\n".join(start + control) + "\n")
+    check_operating_point(name, log)
+    return folder, log
+
+
+def check_operating_point(name, log):
+    """Fails a run whose operating point fell back to a transient one, which can leave a latch or
+    the bias start-up anywhere."""
+    if re.search(r"Transient op started", log):
+        raise BenchError(f"no operating point by gmin or source stepping, see {name}.log")
+
+
 def cpu_seconds():
     """CPU time of every ngspice run that this process has waited for."""
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

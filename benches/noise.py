@@ -5,7 +5,7 @@ import re
 import sys
 
 from channel_phases import IBIAS_DEAD, LOOPS, OUTPUT, ROOT, instance, library, statements
-from command_deck import BenchError, cpu_seconds, run_ngspice as run_deck
+from command_deck import BenchError, cpu_seconds, run_ngspice as run_deck, seeded
 
 BOLTZMANN = 1.380649e-23
 FREQ_START = 1e3
@@ -151,7 +151,7 @@ def state_noise(state):
                         "setplot noise1", f"wrdata {name}_{kind}.txt onoise_spectrum"]
         control.append(f"alter @vplus_{amplifier}[acmag] = 0")
     control.append(".endc")
-    folder, log = run_ngspice(f"state_{state}", "\n".join(lines + control) + "\n")
+    folder, log = seeded("noise bench", f"state_{state}", "\n".join(lines) + "\n", control)
 
     currents = dict(re.findall(r"^ibias (\S+) = (\S+)", log, re.M))
     if len(currents) != len(OUTPUT):
@@ -214,16 +214,16 @@ def switch_check(kt, storage, unit, feedback):
              "vmode mode 0 {vdd}", "xbias mode ibias 0 0 vdd 0 wt_bias",
              "vx xsum.x 0 {vdd/2}",
              f"xbank {lines_of(bank_ports, bank_closed, bank)} wt_delay_bank",
-             f"xsum {lines_of(summer_ports, summer_closed, summer)} vref vref wt_summer_probe",
-             ".control", "set num_threads=1"]
+             f"xsum {lines_of(summer_ports, summer_closed, summer)} vref vref wt_summer_probe"]
+    control = [".control", "set num_threads=1"]
     # The check stops at the sweep's end as the phases do: cap_cmim's 55 mohm series resistor is
     # white up to 1 THz and would add 22% to a 1 pF cap there.
     for index, (_, output, capacitance) in enumerate(checks):
-        lines += [f"noise {output} vref dec 20 {FREQ_START} {SWEEP_STOP}", "setplot noise2",
-                  f"let ratio = onoise_total^2/{kt / capacitance}",
-                  f'echo "switch_{index}_ratio = $&ratio"', "destroy all"]
-    lines.append(".endc")
-    _, log = run_ngspice("switches", "\n".join(lines) + "\n")
+        control += [f"noise {output} vref dec 20 {FREQ_START} {SWEEP_STOP}", "setplot noise2",
+                    f"let ratio = onoise_total^2/{kt / capacitance}",
+                    f'echo "switch_{index}_ratio = $&ratio"', "destroy all"]
+    control.append(".endc")
+    _, log = seeded("noise bench", "switches", "\n".join(lines) + "\n", control)
     ratios = [float(value) for value in re.findall(r"^switch_\d+_ratio = (\S+)", log, re.M)]
     if len(ratios) != len(checks):
         raise BenchError("switch check did not print every ratio")

@@ -4,8 +4,8 @@ import sys
 
 import numpy as np
 
-from channel_phases import IBIAS_DEAD, LOOPS, OUTPUT, instance, library
-from command_deck import BenchError, cpu_seconds, run_ngspice as run_deck
+from channel_phases import IBIAS_DEAD, LOOPS, OUTPUT, STATES, instance, library
+from command_deck import BenchError, check_operating_point, cpu_seconds, nodesets, run_ngspice as run_deck
 
 BIASES = {"full": "{vdd}", "quarter": "0"}   # mode line at the shifter's output level
 LEVELS = [0, 1, -1]
@@ -28,66 +28,83 @@ CASES = [
 ]
 
 
-def copy(case, injection, level):
-    """One channel held in the case's state, its loop broken at the amplifier's output.
+def copy(state, level):
+    """One channel held in STATE, with a Tian injection pair in series with every amplifier's output.
 
-    Copy v puts 1 V in series with the output pin and copy i drives 1 A into it; both share one
-    operating point, so one AC run gives both halves of Tian's formula. The other loops stay closed.
+    The voltage source carries 1 V of AC in the voltage run and the current source 1 A in the
+    current run of the amplifier whose loop is measured; idle, they are a short and an open. Every
+    case of the state therefore runs on this one copy, and the other loops stay closed.
     """
-    name, state, amplifier, _ = case
-    tag = f"{name}_{injection}"
-    load = f"{tag}_{OUTPUT[amplifier]}"
-    nets = {"vin": f"{tag}_vin", "vout": f"{tag}_vout", "even": f"{tag}_even", "odd": f"{tag}_odd",
+    nets = {"vin": f"{state}_vin", "vout": f"{state}_vout", "even": f"{state}_even", "odd": f"{state}_odd",
             "vss": "0"}
-    for other in OUTPUT:
-        nets[f"plus_{other}"] = "vref"
-        nets[f"out_{other}"] = f"{tag}_{OUTPUT[other]}"
-    nets[f"out_{amplifier}"] = f"{tag}_amp"
-    lines = [instance(tag, state, nets),
-             f"rvin_{tag} {tag}_vin vref 1k",
-             f"cload_{tag} {tag}_vout 0 2p"]
-    if injection == "v":
-        lines.append(f"vinj_{tag} {load} {tag}_amp dc 0 ac 1")
-    else:
-        lines += [f"vinj_{tag} {load} {tag}_amp dc 0", f"iinj_{tag} 0 {tag}_amp dc 0 ac 1"]
+    for amplifier in OUTPUT:
+        nets[f"plus_{amplifier}"] = "vref"
+        nets[f"out_{amplifier}"] = f"{state}_amp_{amplifier}"
+    lines = [instance(state, state, nets),
+             f"rvin_{state} {state}_vin vref 1k",
+             f"cload_{state} {state}_vout 0 2p"]
+    for amplifier, net in OUTPUT.items():
+        lines += [f"vinj_{state}_{amplifier} {state}_{net} {state}_amp_{amplifier} dc 0 ac 0",
+                  f"iinj_{state}_{amplifier} 0 {state}_amp_{amplifier} dc 0 ac 0"]
 
     # The level resistor holds the charge node of a capacitive loop at vout - level. At 10 Mohm it
     # is open at crossover and moves the level by the open gates' leakage, about 20 mV at most.
     for other, node in LOOPS[state].items():
         if node:
-            lines += [f"vlevel_{tag}_{other} {tag}_{OUTPUT[other]} {tag}_level_{other} dc {level}",
-                      f"rlevel_{tag}_{other} {tag}_level_{other} x{tag}.{node} {LEVEL_RESISTANCE} noisy=0"]
+            lines += [f"vlevel_{state}_{other} {state}_{OUTPUT[other]} {state}_level_{other} dc {level}",
+                      f"rlevel_{state}_{other} {state}_level_{other} x{state}.{node} {LEVEL_RESISTANCE} noisy=0"]
     return lines
 
 
-def deck(bias, level, cases):
-    lines = [library(), ".options keepopinfo rshunt=1e12 klu", "vdd vdd 0 {vdd}", "vref vref 0 {vdd/2}",
-             f"vmode mode 0 {BIASES[bias]}"]
-    for case in cases:
-        for injection in "vi":
-            lines += copy(case, injection, level)
+def header(bias, state, level):
+    return [library([state]), ".options keepopinfo rshunt=1e12 klu", "vdd vdd 0 {vdd}", "vref vref 0 {vdd/2}",
+            f"vmode mode 0 {BIASES[bias]}"] + copy(state, level)
 
-    control = [".control", "set num_threads=1", "set wr_singlescale", f"ac {SWEEP}"]
 
-    # operating point kept by the AC run
-    control.append("setplot op1")
-    for name, state, amplifier, _ in cases:
-        tag = f"{name}_v"
-        for other in OUTPUT:
-            control += [f"let ib = i(v.x{tag}.vsense_ib_{other})", f'echo "ibias {name} {other} = $&ib"']
-        control += [f"let level = v({tag}_{OUTPUT[amplifier]}) - v(vref)", f'echo "level {name} = $&level"']
-    control.append("setplot ac1")
+def seed(bias, state, level, name):
+    """Operating point of the state's channel by gmin stepping, which the decks then start from."""
+    control = [".control", "set num_threads=1", "op", "set filetype=ascii", f"write {name}.raw", ".endc"]
+    folder, log = run_deck("pm bench", name, "\n".join(header(bias, state, level) + control) + "\n",
+                           timeout=None)
+    check_operating_point(name, log)
+    return nodesets(folder / f"{name}.raw")
 
-    for name, _, amplifier, _ in cases:
-        control += [f"let tv = -v({name}_v_amp)/v({name}_v_{OUTPUT[amplifier]})",
-                    f"let iy = -i(vinj_{name}_i)",
+
+def deck(bias, state, level, cases, start, name):
+    """Voltage and current runs of every case of one state, each AC run starting from the nodesets
+    in START.
+
+    Every AC run solves the operating point again. From the nodesets it takes a few Newton steps,
+    where gmin stepping from scratch takes thousands."""
+    control = [".control", "set num_threads=1", "set wr_singlescale"]
+    for index, (case, _, amplifier, _) in enumerate(cases):
+        control += [f"alter @vinj_{state}_{amplifier}[acmag] = 1", f"ac {SWEEP}", "set vplot = $curplot",
+                    f"let tv = -v({state}_amp_{amplifier})/v({state}_{OUTPUT[amplifier]})",
+                    f"alter @vinj_{state}_{amplifier}[acmag] = 0"]
+
+        # operating point kept by the first AC run
+        if index == 0:
+            control.append("setplot op1")
+            for other in OUTPUT:
+                control += [f"let ib = i(v.x{state}.vsense_ib_{other})", f'echo "ibias {other} = $&ib"']
+            for other, _, measured, _ in cases:
+                control += [f"let level = v({state}_{OUTPUT[measured]}) - v(vref)",
+                            f'echo "level {other} = $&level"']
+
+        control += [f"alter @iinj_{state}_{amplifier}[acmag] = 1", f"ac {SWEEP}",
+                    f"let iy = -i(vinj_{state}_{amplifier})",
                     "let ti = (1 - iy)/iy",
+                    "let tv = {$vplot}.tv",
                     "let loopgain = (tv*ti - 1)/(tv + ti + 2)",
                     "let gain_db = db(loopgain)",
                     "let phase_deg = 180/pi*cph(loopgain)",
-                    f"wrdata pm_{bias}_{level}_{name}.txt gain_db phase_deg"]
+                    f"wrdata {name}_{case}.txt gain_db phase_deg",
+                    f"alter @iinj_{state}_{amplifier}[acmag] = 0"]
     control.append(".endc")
-    return "\n".join(lines + control) + "\n"
+    folder, log = run_deck("pm bench", name, "\n".join(header(bias, state, level) + start + control) + "\n",
+                           timeout=None)
+    check_operating_point(name, log)
+    return folder, log
 
 
 def margins(path):
@@ -113,41 +130,49 @@ def margins(path):
     return margin, crossover, gain_margin
 
 
-def run(bias, level):
+def run(bias, level, start):
+    """One bias and output level, one deck a state, each deck starting from the state's nodesets
+    in START."""
     cases = [case for case in CASES if level == 0 or case[3]]
     name = f"pm_{bias}_{'vref' if level == 0 else ('plus' if level > 0 else 'minus')}"
-    folder, log = run_deck("pm bench", name, deck(bias, level, cases), timeout=None)
+    currents = {}
+    for state in dict.fromkeys(case[1] for case in cases):
+        own = [case for case in cases if case[1] == state]
+        folder, log = deck(bias, state, level, own, start[state], f"{name}_{state}")
+        values = dict(re.findall(r"^ibias (\S+) = (\S+)", log, re.M))
+        if sorted(values) != sorted(OUTPUT):
+            raise BenchError(f"{name}_{state}: bias currents of {sorted(values)} printed")
+        currents[state] = [1e6 * float(values[amplifier]) for amplifier in OUTPUT]
+        levels = dict(re.findall(r"^level (\S+) = (\S+)", log, re.M))
 
-    currents = re.findall(r"^ibias (\S+) (\S+) = (\S+)", log, re.M)
-    if len(currents) != 3 * len(cases):
-        raise BenchError(f"{name}: {len(currents)} bias currents printed, {3 * len(cases)} expected")
-    levels = dict(re.findall(r"^level (\S+) = (\S+)", log, re.M))
-    for case, state, amplifier, _ in cases:
-        currents_ua = [1e6 * float(value) for which, _, value in currents if which == case]
-        if min(currents_ua) < 1e6 * IBIAS_DEAD:
-            raise BenchError(f"{name}: wt_bias of case {case} has not started ({currents_ua} uA)")
-        reached = float(levels[case])
-        if LOOPS[state][amplifier] and abs(reached - level) > 0.05:
-            raise BenchError(f"{name}: {case} sits at vref {reached:+.3f} V, not {level:+d} V")
-        margin, crossover, gain_margin = margins(folder / f"pm_{bias}_{level}_{case}.txt")
-        print(f"* {case}, {bias} bias, vout = vref {level:+d} V, bias currents E, O, summer "
-              + ", ".join(f"{value:.2f}" for value in currents_ua) + " uA")
-        print(f"vout_level_v = {reached:.4f}")
-        print(f"pm_{bias}_deg = {margin:.3f}")
-        print(f"fc_{bias}_mhz = {crossover / 1e6:.3f}")
-        if gain_margin is not None:
-            print(f"gm_{bias}_db = {gain_margin:.2f}")
+        for case, _, amplifier, _ in own:
+            if min(currents[state]) < 1e6 * IBIAS_DEAD:
+                raise BenchError(f"{name}: wt_bias of case {case} has not started ({currents[state]} uA)")
+            reached = float(levels[case])
+            if LOOPS[state][amplifier] and abs(reached - level) > 0.05:
+                raise BenchError(f"{name}: {case} sits at vref {reached:+.3f} V, not {level:+d} V")
+            margin, crossover, gain_margin = margins(folder / f"{name}_{state}_{case}.txt")
+            print(f"* {case}, {bias} bias, vout = vref {level:+d} V, bias currents E, O, summer "
+                  + ", ".join(f"{value:.2f}" for value in currents[state]) + " uA")
+            print(f"vout_level_v = {reached:.4f}")
+            print(f"pm_{bias}_deg = {margin:.3f}")
+            print(f"fc_{bias}_mhz = {crossover / 1e6:.3f}")
+            if gain_margin is not None:
+                print(f"gm_{bias}_db = {gain_margin:.2f}")
     if level == 0:
-        for amplifier in OUTPUT:
-            value = min(float(v) for _, which, v in currents if which == amplifier)
-            print(f"ibias_{bias}_{amplifier}_ua = {1e6 * value:.3f}")
+        for index, amplifier in enumerate(OUTPUT):
+            value = min(values[index] for values in currents.values())
+            print(f"ibias_{bias}_{amplifier}_ua = {value:.3f}")
 
 
 def main():
     try:
         for bias in BIASES:
+            # Nodesets from vref take the other levels in a few Newton steps, but not the other
+            # bias, where every AC run fell back to gmin stepping.
+            start = {state: seed(bias, state, 0, f"pm_seed_{bias}_{state}") for state in STATES}
             for level in LEVELS:
-                run(bias, level)
+                run(bias, level, start)
     except (BenchError, OSError, ValueError, KeyError) as error:
         print(f"pm bench failed: {error}", file=sys.stderr)
         return 1
