@@ -61,13 +61,31 @@ def header(bias, state, level):
             f"vmode mode 0 {BIASES[bias]}"] + copy(state, level)
 
 
-def seed(bias, state, level, name):
-    """Operating point of the state's channel by gmin stepping, which the decks then start from."""
+def seed(bias, state, name, start):
+    """Operating point of the state's channel at vref, which the decks then start from.
+
+    Without nodesets in START it takes gmin stepping."""
     control = [".control", "set num_threads=1", "op", "set filetype=ascii", f"write {name}.raw", ".endc"]
-    folder, log = run_deck("pm bench", name, "\n".join(header(bias, state, level) + control) + "\n",
+    folder, log = run_deck("pm bench", name, "\n".join(header(bias, state, 0) + start + control) + "\n",
                            timeout=None)
     check_operating_point(name, log)
     return nodesets(folder / f"{name}.raw")
+
+
+def moved(start, source, state):
+    """Nodesets of SOURCE's copy renamed for STATE's copy, which holds the same nodes but for the
+    level nodes of its own loops."""
+    levels = {f"{state}_level_{other}" for other, node in LOOPS[state].items() if node}
+    lines = []
+    for line in start:
+        node, value = line[len(".nodeset v("):].split(")=")
+        if node.startswith(f"x{source}."):
+            node = f"x{state}." + node[len(source) + 2:]
+        elif node.startswith(f"{source}_"):
+            node = f"{state}_" + node[len(source) + 1:]
+        if "_level_" not in node or node in levels:
+            lines.append(f".nodeset v({node})={value}")
+    return lines
 
 
 def deck(bias, state, level, cases, start, name):
@@ -168,9 +186,12 @@ def run(bias, level, start):
 def main():
     try:
         for bias in BIASES:
-            # Nodesets from vref take the other levels in a few Newton steps, but not the other
-            # bias, where every AC run fell back to gmin stepping.
-            start = {state: seed(bias, state, 0, f"pm_seed_{bias}_{state}") for state in STATES}
+            # Nodesets from vref take the other levels and the other states in a few Newton steps,
+            # but not the other bias, where every AC run fell back to gmin stepping.
+            first, *others = STATES
+            start = {first: seed(bias, first, f"pm_seed_{bias}_{first}", [])}
+            for state in others:
+                start[state] = seed(bias, state, f"pm_seed_{bias}_{state}", moved(start[first], first, state))
             for level in LEVELS:
                 run(bias, level, start)
     except (BenchError, OSError, ValueError, KeyError) as error:
