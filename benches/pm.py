@@ -119,7 +119,13 @@ def deck(bias, state, level, cases, start, name):
                     f"wrdata {name}_{case}.txt gain_db phase_deg",
                     f"alter @iinj_{state}_{amplifier}[acmag] = 0"]
     control.append(".endc")
-    folder, log = run_deck("pm bench", name, "\n".join(header(bias, state, level) + start + control) + "\n",
+
+    # Newton stops as soon as its step is within reltol, so a run started 1 V away from the level's
+    # solution stopped short of it at the default 1e-3 and moved the margins at ss_cold by up to
+    # 0.03 degrees. At 1e-4 every AC run lands on the gmin-stepped solution within 0.01 degrees.
+    precision = [".options reltol=1e-4"]
+    folder, log = run_deck("pm bench", name,
+                           "\n".join(header(bias, state, level) + precision + start + control) + "\n",
                            timeout=None)
     check_operating_point(name, log)
     return folder, log
