@@ -60,7 +60,7 @@ The channel powers up in its reset state. Until wt_pgood sees vddd above about 0
 
 ## Simulation cost
 
-A fast-mode channel run of 12.5 us (the function bench) takes about 1,250 to 1,300 CPU s and 25,000 timepoints on one thread (CI), and a slow-mode rejection run of 45 us takes about 40 CPU minutes. That is well above the plan's 4 and 8 CPU minutes. doc/simulation-cost.md has the profile: 65% of the time is in the PSP model, and the six line-switching instants of each sample, where the 55 shifters and the switches they drive take 40 timepoints of four to five iterations each, set the count. CI therefore runs the function bench at three corners with its planted fault, rej_fs8_fast at three corners with its eight mismatch samples, mode_change (about 2,450 to 2,630 CPU s a corner) and rej_harmonics_fast (about 1,460 to 1,580) at three corners, and the block benches, of which pm, now built from the real cells, takes about 1,110 to 1,450 CPU s a corner. The other channel benches are in benches/long_runs.toml.
+A fast-mode channel run of 12.5 us (the function bench) takes about 1,250 to 1,300 CPU s and 25,000 timepoints on one thread (CI), and a slow-mode rejection run of 45 us takes about 40 CPU minutes. That is well above the plan's 4 and 8 CPU minutes. doc/simulation-cost.md has the profile: 65% of the time is in the PSP model, and the six line-switching instants of each sample, where the 55 shifters and the switches they drive take 40 timepoints of four to five iterations each, set the count. CI therefore runs the function bench at three corners with its planted fault, rej_fs8_fast at three corners with its eight mismatch samples, mode_change (about 2,450 to 2,630 CPU s a corner) and rej_harmonics_fast (about 1,460 to 1,580) at three corners, and the block benches. pm and noise solve each state's operating point once by gmin stepping and start every AC and noise run from it, so at tt they take about 90 and 40 to 50 CPU s against 841 to 1,152 and 108 to 162 for the previous tree on the same machine (Cost of a channel run, section Phase-margin and noise benches). The other channel benches are in benches/long_runs.toml.
 
 CI (.ci/run on a clean clone with an empty HOME, 8 cores) took 108.1 minutes of wall time on commit d9f6728: 90.8 minutes for the spec check's 32 runs, 15.4 minutes for the two planted faults (both caught), and the rest for installing and building. That is inside CI's hard limit of 120 minutes but over the 75-minute budget, and it leaves little room. signoff starts the runs in the order of the specification's rows, so the two project benches start last, after about 37 minutes, and set the end. Its verdict is SIGNOFF OPEN, with every open row in signoff/pending.
 

@@ -61,3 +61,42 @@ A fast function run now takes about 1,310 CPU s under full load against the refe
 ## What runs in CI
 
 With one fast run at 22 to 26 CPU minutes, `signoff run` runs the function bench at three corners with its planted fault, rej_fs8_fast at three corners with its eight mismatch samples, mode_change (a slow power-up over a 10 us ramp and a slow-to-fast change, 44.5 us) and rej_harmonics_fast (tones at 7fs/8 and 3fs/8 with the sampling-edge skew, 14.8 us) at three corners, and the block benches (pm, bias, noise). The other channel benches stay in benches/long_runs.toml, run with `make long BENCH=NAME CORNER=CORNER`, and their rows stand in signoff/pending with their best figures. CI took 57.8 minutes on 8 cores before mode_change and rej_harmonics_fast were added and pm was built from the real cells. On commit d9f6728 it took 108.1 minutes: mode_change took 2,442 to 2,630 CPU s a corner (56,536 to 59,328 timepoints), rej_harmonics_fast 1,462 to 1,578, and pm 1,107 to 1,444. signoff starts the runs in the order of the specification's rows, so the two project benches started last and set the end.
+
+## Phase-margin and noise benches
+
+The pm and noise benches run no transient. They hold the channel in one phase with static lines and run AC and noise analyses, so their cost is the operating point. The PSP models' first Newton step usually meets a singular matrix (an internal node of an amplifier's input pair), ngspice falls back to dynamic gmin stepping, and it does so again for every AC and noise analysis, since each one solves its operating point from scratch. We profiled decks of the unchanged tree (commit 2614131) and of the new one (c49eb96) at tt with `rusage`.
+
+| run | equations | iterations | CPU s |
+| --- | --- | --- | --- |
+| three of the old deck's copies (one a state), op by gmin stepping | about 8,500 | 3,466 | 32.0 (load 28.5) |
+| the same three copies, AC sweep of 110 points after the op | | | 0.49 |
+| old pm deck at vref, 18 copies (9 cases, each with a voltage and a current copy) | 51,049 | | about 200 (wall, from the log times) |
+| the same 18 copies started from 3,714 nodesets | 51,049 | 20 | 237 (load 227) |
+| new pm seed of state a, op by gmin stepping | | 2,423 | 7.4 (8.6 with start-up) |
+| new pm seed of state b, from state a's nodesets | | 19 | 0.18 (1.4 with start-up) |
+| new pm deck, state a at vref + 1 V, four AC runs from the seed's nodesets | | 18 a run | 1.3 (2.5 with start-up) |
+
+Every copy of one state has the same DC circuit, since the injection sources carry no DC, so the old pm deck solved each state's operating point six times over, and six decks did it again for each bias and level. Nodesets do not help a deck that large: ngspice clears the row of every nodeset node by searching all nodes, at every initial iteration, so the 20 Newton steps of the 18-copy deck took longer than gmin stepping.
+
+The benches now run as follows.
+
+- pm holds one copy of each state with a voltage and a current injection source at every amplifier's output. An idle source is a short or an open, so each case is one AC run with 1 V on its voltage source and one with 1 A on its current source, on the same copy.
+- For each bias an op-only seed of state a solves by gmin stepping and writes its node voltages (the PSP internal nodes take no nodeset). The seeds of states b and reset start from them, renamed for their copy, and converge in 19 Newton steps at tt. Every AC run of a state and bias, at vref and at vref ± 1 V, starts from that state's seed. Nodesets from full bias did not take quarter bias (every AC run fell back to gmin stepping), so each bias has its own gmin-stepped seed.
+- The AC runs of pm solve their operating point to reltol 1e-4. At the default 1e-3, Newton started from vref's nodesets stopped short of the vref + 1 V solution and moved the ss_cold margins by up to 0.028 degrees (sum_hold at full bias, 76.152 to 76.180).
+- noise runs an op-only seed first for each state deck and for the switch check, and their AC and noise analyses start from it.
+- A run whose operating point falls back to a transient one fails the bench, as does a seed whose op does.
+
+Tian's two halves now come from two operating points solved from the same nodesets rather than one shared solution. They agree within the Newton tolerance.
+
+The runs below compare the old tree (2614131) and the new one (c49eb96 for pm, 704019f for noise, whose bench is unchanged since) with `signoff sim signoff/whisper_tap.toml BENCH --corner C`. Other workers shared the machine, and CPU time moved with their load: the old pm at tt took 841.0 s in one run and 1,151.5 s in another, with the same figures. Each pair ran within the same hour, mostly one run after the other. Only the second noise pair ran at once.
+
+| bench, corner | old CPU s | new CPU s | ratio | largest change of a printed figure |
+| --- | --- | --- | --- | --- |
+| pm, tt | 841.0 and 1,151.5 | 90.2 | 9.3 to 12.8 | none |
+| pm, ff_hot | 874.0 | 83.8 | 10.4 | pm 0.002 deg (74.512 to 74.510), fc 0.001 MHz, gm 0.01 dB |
+| pm, ss_cold | 1,313.7 | 96.8 | 13.6 | none |
+| noise, tt, first pair | 108.2 | 37.6 | 2.9 | none (noise_uvrms 179.01) |
+| noise, tt, second pair, at once | 155.8 | 50.7 | 3.1 | none |
+| noise, ff_hot | 109.8 | 45.7 | 2.4 | none (noise_uvrms 218.41) |
+
+Every figure is printed in the same order as before (159 for pm, 37 for noise), and we hold the new bench to 0.01 degrees, 0.01 MHz and 0.01 dB of the old one for pm and to the printed 0.01 uVrms for noise. CI took 1,107 to 1,444 CPU s a corner for the old pm, so at these ratios the new pm should take about 80 to 160 s a corner there. We have no CI figure for the old noise bench, which took 108 to 162 s here.
