@@ -28,10 +28,11 @@ Every figure is from the transistor schematic in ngspice, with the phase generat
 
 | figure | tt | ss_cold | ff_hot | limit | run |
 | --- | --- | --- | --- | --- | --- |
-| ripple rejection, function bench | 63.29 dB | 66.51 dB | 61.36 dB | at least 40 dB | CI |
-| DC gain, function bench | -0.008 dB | +0.038 dB | -0.140 dB | | CI |
-| rejection at fs/8, fast | 60.81 dB | 64.09 dB | 58.64 dB | at least 40 dB (50 dB stretch at tt) | CI |
-| rejection at fs/8, fast, 8 mismatch samples | 58.42 to 60.88 dB | | | at least 40 dB in each | CI |
+| ripple rejection, function bench | 64.31 dB | 63.58 dB | 60.40 dB | at least 40 dB | CI |
+| DC gain, function bench | -0.010 dB | +0.035 dB | -0.146 dB | | CI |
+| sampling instants' spread against the tick grid, function bench (project row) | 0 ps | 0 ps | 0 ps | at most 20 ps | CI |
+| rejection at fs/8, fast (rej_fast) | 61.54 dB | 63.47 dB | 58.54 dB | at least 40 dB (50 dB stretch at tt) | CI |
+| rejection at fs/8, fast, 8 mismatch samples | 58.87 to 61.29 dB | | | at least 40 dB in each | CI |
 | worst phase margin, full bias | 66.28 deg | 69.96 deg | 60.27 deg | at least 55 deg | CI, real cells fed from wt_bias |
 | worst phase margin, quarter bias | 74.88 deg | 79.53 deg | 69.15 deg | at least 55 deg | CI, real cells fed from wt_bias |
 | output noise, estimate from .noise of each phase (1 kHz to 10 GHz) plus kT/C, real cells fed from wt_bias | 179.01 uVrms | 151.46 uVrms | 218.41 uVrms (unmet) | at most 200 uVrms | CI |
@@ -39,11 +40,12 @@ Every figure is from the transistor schematic in ngspice, with the phase generat
 | bias settling after a 10 us ramp, slow | 0 us | 0 us | 0 us | at most 5 us | CI |
 | fast/slow bias ratio | 3.998 | 3.998 | 3.997 | 4 within 10% | CI |
 | start-up device gate, running | 4.1 mV | 4.2 mV | 3.6 mV | under 0.1 V | CI |
-| rejection at 7fs/8, fast (project row) | 61.01 dB | 61.01 dB | 59.41 dB | at least 40 dB | CI |
-| rejection at 3fs/8, fast, same record (project row) | 74.30 dB | 81.42 dB | 65.65 dB | at least 40 dB | CI |
-| sampling-edge skew, E write to vin CCs, fast (project row) | 0.055 ns | 0.067 ns | 0.054 ns | at most 0.7 ns | CI |
-| first eight valid reads after a slow power-up, worst error (project row) | 0.017 mV | 0.081 mV | 0.007 mV | at most 1 mV | CI |
-| first eight valid reads after a slow-to-fast change, worst error (project row) | 0.045 mV | 0.146 mV | 0.032 mV | at most 1 mV | CI |
+| rejection at 7fs/8, fast (project row) | 59.36 dB | 58.81 dB | 57.82 dB | at least 40 dB | CI |
+| rejection at 3fs/8, fast, same record (project row) | 75.16 dB | 81.42 dB | 64.83 dB | at least 40 dB | CI |
+| sampling-edge skew, E write to vin CCs, fast (project row) | 0.027 ns | 0.033 ns | 0.024 ns | at most 0.7 ns | CI |
+| first eight valid reads after a slow power-up, worst error against the settled line (project row) | 0.332 mV | 0.342 mV | 0.319 mV | at most 1 mV | CI |
+| first eight valid reads after a slow-to-fast change, worst error against the settled line (project row) | 0.000 mV | 0.000 mV | 0.000 mV | at most 1 mV | CI |
+| summer charge transfer, eight taps into Cf, error of the sum (project row) | -0.0001 % | -0.0016 % | -0.012 % | within 0.5 % | CI |
 | wt_bias output, fast mode | 10.01 uA | 7.44 uA | 14.46 uA | | CI |
 | DC gain, fast then slow mode in one transient | -0.010 / -0.011 dB | | | within 0.2 dB | long* |
 | rejection at fs/4, fast, three tone phases | 55.63 dB | | | at least 40 dB | long |
@@ -54,15 +56,17 @@ Every figure is from the transistor schematic in ngspice, with the phase generat
 | output offset, no mismatch | +0.945 mV | | | within 8 mV at 3 sigma (stretch) | long* |
 | supply current, channel with the d_cosim phase generator, one frame after valid | 1.819 mA fast, 0.496 mA slow | | | at most 2.4 / 0.7 mA with the phase generator (no total yet) | idd bench parts run on their own at tt, this tree |
 
+Every "long" run and the idd parts were made before the 15 and 14-device shifters and the bench clock with one breakpoint an edge, so they stand as best figures until they run again. The mode_change rows hold each of the first eight valid reads after an event to vref plus an offset plus a gain times the mean of its own eight input samples, with gain and offset fitted to the last three reads of both events; the input steps by 1 V at each event, so a sample left from before it would show. The summer_charge bench starts its transient from ngspice's transient fallback of the operating point (a note of signoff in CI), and its figure has not been checked against a run from a converged operating point.
+
 The noise bench integrated to ten times each bandwidth before this tree and gave 155/132/189 uVrms; doc/failures/noise-above-ten-bandwidths.md has the change. The idd figures come from the idd bench's channel parts run on their own at tt. The rejection benches at fs/4 and fs/2 run the tone at 0, 90 and 180 degrees, and their figures are for the tone residual plus the fixed pattern; rej_fs2_slow has not run that way yet. doc/review-runs.md has these runs and the design review's recorded runs: the vref bound (18.08 dB with vref through 10 kohm and 10 pF) and supply sequencing, where the pin currents miss the 1 uA check.
 
 The channel powers up in its reset state. Until wt_pgood sees vddd above about 0.9 V, every level shifter holds its line where reset puts it: the element feedback switches, the summer's reset switch, the CC early switches and the Cf reset switches closed, and every other switch open. Each amplifier is then a follower of vref, no amplifier runs open-loop, and no switch joins two driven nodes. With rst_n still low, no line moves when pgood rises.
 
 ## Simulation cost
 
-A fast-mode channel run of 12.5 us (the function bench) takes about 1,250 to 1,300 CPU s and 25,000 timepoints on one thread (CI), and a slow-mode rejection run of 45 us takes about 40 CPU minutes. That is well above the plan's 4 and 8 CPU minutes. doc/simulation-cost.md has the profile: 65% of the time is in the PSP model, and the six line-switching instants of each sample, where the 55 shifters and the switches they drive take 40 timepoints of four to five iterations each, set the count. CI therefore runs the function bench at three corners with its planted fault, rej_fs8_fast at three corners with its eight mismatch samples, mode_change (about 2,450 to 2,630 CPU s a corner) and rej_harmonics_fast (about 1,460 to 1,580) at three corners, and the block benches. pm and noise solve each state's operating point once by gmin stepping and start every AC and noise run from it, so at tt they take about 90 and 40 to 50 CPU s against 841 to 1,152 and 108 to 162 for the previous tree on the same machine (Cost of a channel run, section Phase-margin and noise benches). The other channel benches are in benches/long_runs.toml.
+A fast-mode channel run of 12.5 us (the function bench) takes about 870 to 960 CPU s and 20,000 timepoints on one thread in CI, and mode_change (33.5 us of slow mode and 11 us of fast mode) about 1,600 to 1,700. That is well above the plan's 4 and 8 CPU minutes a run. doc/simulation-cost.md has the profile: 65% of the time is in the PSP model, and the six line-switching instants of each sample, where the 55 shifters and the switches they drive take 40 timepoints of four to five iterations each, set the count. Side by side at tt with the design of commit 5ee6766, a fast microsecond now costs 0.85 and a slow one 0.72 of what it did, from leaner shifters (15 and 14 devices) and a bench clock whose edges set one breakpoint each. pm and noise solve each state's operating point once and start every AC and noise run from it, and take 44 to 101 CPU s a corner in CI. CI runs the fast fs/8 record at three corners and eight mismatch samples, the function bench, mode_change and rej_harmonics_fast at three corners, and the block benches. The other channel benches are in benches/long_runs.toml.
 
-CI (.ci/run on a clean clone with an empty HOME, 8 cores) took 108.1 minutes of wall time on commit d9f6728: 90.8 minutes for the spec check's 32 runs, 15.4 minutes for the two planted faults (both caught), and the rest for installing and building. That is inside CI's hard limit of 120 minutes but over the 75-minute budget, and it leaves little room. signoff starts the runs in the order of the specification's rows, so the two project benches start last, after about 37 minutes, and set the end. Its verdict is SIGNOFF OPEN, with every open row in signoff/pending.
+CI (.ci/run on a clean clone of commit e839885 with an empty HOME, 8 cores) took 70.8 minutes of wall time: 62.5 minutes for the spec check's 33 runs, 6.8 minutes for the two planted faults (both caught), and the rest for installing, building and the tests. That misses the 60-minute target. signoff starts the runs in the order of the specification's rows, so mode_change, the longest, starts after 26 to 35 minutes and sets the end. Its verdict is SIGNOFF OPEN, with every open row in signoff/pending.
 
 ## Tools
 

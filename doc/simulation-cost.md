@@ -1,6 +1,6 @@
 # Cost of a channel run
 
-A channel run is a transient of about 1,150 sg13_hv and sg13_lv devices, every one a PSP 103 model loaded through OSDI, plus the d_cosim phase generator. This note records where the time goes, what we tried to cut it, and what stays. Every figure is from ngspice 45 on this machine with one thread a run and up to eight runs at once. CPU times under full load are about 20% above those of a run alone, so the figures compare only within one batch.
+A channel run is a transient of about 1,190 sg13_hv and sg13_lv devices, every one a PSP 103 model loaded through OSDI, plus the d_cosim phase generator. This note records where the time goes, what we tried to cut it, and what stays. Every figure is from ngspice 45 on this machine with one thread a run and up to eight runs at once. CPU times under full load are about 20% above those of a run alone, so the figures compare only within one batch.
 
 ## Where the time goes
 
@@ -102,9 +102,38 @@ Fast mode gains less than slow mode, because the timepoints that the marks save 
 
 A fast function run took about 1,310 CPU s under full load against the reference's 1,540 with the 16-device shifter. The line-driven pull-down and the clock marks each take about 6% off that in fast mode, still far from the plan's 240 s. The limit is the device evaluations at the six switching instants of each sample, which we have not found a way to reduce without changing the design or the accuracy. With the clock marks a quiet tick costs 10 timepoints, so what is left in fast mode is the switching instants. Complementary logic outputs alone would not get there, because a shifter with one output stage skews its gate edges (see the failure note on it).
 
+## Cost of a simulated microsecond
+
+The aim was a fast and a slow microsecond at half of what they cost on commit 5ee6766. We ran the tree with the 15 and 14-device shifters and the clock marks (commit b098417) beside commit 2614131, whose channel, benches and solver settings are those of 5ee6766 (it changes only the lock's copy and the configuration), at tt in one batch of five runs at once. The fast figure is the whole function bench (12.5 us). The slow figure is the first 33.5 us of the mode_change deck (supply ramp over 10 us, reset, and 23 us of slow-mode sampling up to the mode change), run from a scratch configuration with the same deck in both trees.
+
+| run at tt | 2614131 CPU s | timepoints | b098417 CPU s | timepoints | ratio of CPU s |
+| --- | --- | --- | --- | --- | --- |
+| function bench, fast mode, 12.5 us | 1,108.6 | 24,737 | 938.8 | 19,844 | 0.847 |
+| mode_change up to the mode change, slow mode, 33.5 us | 1,302.3 | 33,568 | 935.2 | 19,567 | 0.718 |
+
+Both miss the target of 0.5 after three recorded tries on the shifter (the one-stage shifter, the line-fed force device and the kept line-driven pull-down) and two on the clock (marks on both edges, kept, and on rising edges alone, dropped). What limits a fast microsecond is the six line-switching instants of each sample, each about 40 timepoints of four to five iterations while the shifter latches flip and the gates share charge. The clock marks do not touch them, and the shifter keeps two output stages, because a single stage skews the two halves of a transmission gate by 0.2 to 0.9 ns (failure note on the one-stage shifter) and that skew offset the channel before. A slow microsecond has four times fewer switching instants, so the clock marks take more off it, and what is left there is the quiet tick of 10 timepoints and the same switching instants.
+
 ## What runs in CI
 
-With one fast run at 22 to 26 CPU minutes, `signoff run` runs the function bench at three corners with its planted fault, rej_fs8_fast at three corners with its eight mismatch samples, mode_change (a slow power-up over a 10 us ramp and a slow-to-fast change, 44.5 us) and rej_harmonics_fast (tones at 7fs/8 and 3fs/8 with the sampling-edge skew, 14.8 us) at three corners, and the block benches (pm, bias, noise). The other channel benches stay in benches/long_runs.toml, run with `make long BENCH=NAME CORNER=CORNER`, and their rows stand in signoff/pending with their best figures. CI took 57.8 minutes on 8 cores before mode_change and rej_harmonics_fast were added and pm was built from the real cells. On commit d9f6728 it took 108.1 minutes: mode_change took 2,442 to 2,630 CPU s a corner (56,536 to 59,328 timepoints), rej_harmonics_fast 1,462 to 1,578, and pm 1,107 to 1,444. signoff starts the runs in the order of the specification's rows, so the two project benches started last and set the end.
+`signoff run` runs rej_fast at three corners, rej_fs8_fast at tt and at its eight mismatch samples (the nominal tt run serves the stretch row), the function bench, pm, noise and bias at three corners, then the project's benches mode_change, rej_harmonics_fast and summer_charge at three corners, and last the two planted faults, which rerun summer_charge and bias at every corner. The other channel benches stay in benches/long_runs.toml, run with `make long BENCH=NAME CORNER=CORNER`, and their rows stand in signoff/pending with their best figures.
+
+CI (`.ci/run` on a clean clone of commit e839885, empty HOME, 8 cores) took 70.8 minutes of wall time on this machine: 62.5 minutes for the spec check's 33 runs, 6.8 minutes for the faults and 1.5 minutes for installing, building and the tests. That misses the 60-minute target. The CPU times of its runs are below. The channel benches and pm and noise print their own; bias and summer_charge print none, so their figures are the wall time from deck to log under full load.
+
+| bench | simulated | tt | ss_cold | ff_hot | mismatch samples at tt |
+| --- | --- | --- | --- | --- | --- |
+| rej_fast | 14.8 us fast | 1,108 | 1,175 | 1,137 | |
+| rej_fs8_fast | 14.8 us fast | 1,029 | | | 1,036 to 1,185 |
+| function | 12.5 us fast | 865 | 918 | 955 | |
+| mode_change | 33.5 us slow, 11 us fast | 1,646 | 1,715 | 1,581 | |
+| rej_harmonics_fast | 14.8 us fast | 1,004 | 1,044 | 992 | |
+| pm | AC | 101 | 82 | 74 | |
+| noise | AC and noise | 55 | 61 | 44 | |
+| bias (wall) | 40 us | 49 | 122 | 35 | |
+| summer_charge (wall) | 0.96 us | 209 | 491 | 201 | |
+| summer_charge with summer_cc_large (wall) | 0.96 us | 199 | 405 | 180 | |
+| bias with bias_startup_off (wall) | 40 us | 31 | 51 | 42 | |
+
+The spec's runs add up to about 25,800 CPU s, so even a perfect packing on 8 cores takes 54 minutes. signoff starts the runs in the order of the rows, the lock's first, so mode_change, the longest run, starts only after every run of the lock's rows has a worker: its tt run at about 26 minutes and its other corners at about 35, and the last ends at 62.5 minutes. The twelve fast fs/8 records (rej_fast at three corners, rej_fs8_fast at tt and eight samples) take half of the CPU. Before this change CI took 108.1 minutes on commit d9f6728 on another machine. That CI's function bench took 1,172 CPU s, and the same design (commit 2614131) took 1,108.6 here in the batch above, so the two machines are within about 6% and the CI times compare roughly.
 
 ## Phase-margin and noise benches
 
