@@ -86,7 +86,7 @@ Fast mode gains less than slow mode, because the timepoints that the marks save 
 ## What we kept
 
 - wt_lvlshift went from 20 to 16 devices. Its q-side pull-down takes the logic output itself, which drops the second input inverter, and its force device takes the enable's complement from wt_pgood, which drops the enable inverter from each of the 55 shifters. At sf, -40 C, vdd 3.6 V and vddd 1.08 V (the lvlshift bench) the delay is 0.86 ns (0.98 ns before), the rise-to-fall skew 0.107 ns (0.112 ns) and the load spread 0.132 ns (0.132 ns).
-- wt_lvlshift then went to 15 devices and wt_lvlshift_closed to 14. The p-side pull-down has its gate on vddd and its source on the logic line, through an enable device, so it conducts only while the line is low and the last input inverter is gone. The channel has 1,187 MOS devices, 801 of them in the 31 open and 24 closed shifters (1,266 and 880 before). A 10-device shifter with one output stage and the 15-device shifter without the enable device in the line's path both failed on the block, and each has a failure note.
+- wt_lvlshift then went to 15 devices and wt_lvlshift_closed to 14. The p-side pull-down has its gate on vddd and its source on the logic line, through an enable device, so it conducts only while the line is low and the last input inverter is gone. The channel has 1,187 MOS devices, 801 of them in the 31 open and 24 closed shifters (1,266 and 880 before). A 10-device shifter with one output stage and the 15-device shifter without the enable device in the line's path both failed on the block, and each has a failure note. Note that each logic line now sinks the p node's charge and the keeper's fight current through xline and xpullp while the latch flips. The d_cosim output bridge is an ideal source, so the drive of the standard-cell output that feeds a shifter has not been checked against that current.
 
 | lvlshift bench, wt_lvlshift | delay | rise-to-fall skew | load spread |
 | --- | --- | --- | --- |
