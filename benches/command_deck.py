@@ -55,16 +55,21 @@ def nodesets(path):
     return lines
 
 
+def operating_point(title, name, body):
+    """Nodesets of BODY's operating point, from an op-only run that writes it as NAME.raw."""
+    control = [".control", "set num_threads=1", "op", "set filetype=ascii", f"write {name}.raw", ".endc"]
+    folder, log = run_ngspice(title, name, body + "\n".join(control) + "\n")
+    check_operating_point(name, log)
+    return nodesets(folder / f"{name}.raw")
+
+
 def seeded(title, name, body, control):
     """Runs BODY with CONTROL from nodesets at BODY's own operating point.
 
     Every AC or noise analysis solves the operating point again, by gmin stepping from scratch where
     the Newton steps fail at the first iteration. An op-only run of the same circuit first gives
     the nodesets, from which each later solution takes a few Newton steps."""
-    seed = [".control", "set num_threads=1", "op", "set filetype=ascii", f"write {name}_seed.raw", ".endc"]
-    folder, log = run_ngspice(title, f"{name}_seed", body + "\n".join(seed) + "\n")
-    check_operating_point(f"{name}_seed", log)
-    start = nodesets(folder / f"{name}_seed.raw")
+    start = operating_point(title, f"{name}_seed", body)
     folder, log = run_ngspice(title, name, body + "\n".join(start + control) + "\n")
     check_operating_point(name, log)
     return folder, log

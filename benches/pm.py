@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from channel_phases import IBIAS_DEAD, LOOPS, OUTPUT, STATES, instance, library
-from command_deck import BenchError, check_operating_point, cpu_seconds, nodesets, run_ngspice as run_deck
+from command_deck import BenchError, check_operating_point, cpu_seconds, operating_point, run_ngspice as run_deck
 
 BIASES = {"full": "{vdd}", "quarter": "0"}   # mode line at the shifter's output level
 LEVELS = [0, 1, -1]
@@ -65,11 +65,7 @@ def seed(bias, state, name, start):
     """Operating point of the state's channel at vref, which the decks then start from.
 
     Without nodesets in START it takes gmin stepping."""
-    control = [".control", "set num_threads=1", "op", "set filetype=ascii", f"write {name}.raw", ".endc"]
-    folder, log = run_deck("pm bench", name, "\n".join(header(bias, state, 0) + start + control) + "\n",
-                           timeout=None)
-    check_operating_point(name, log)
-    return nodesets(folder / f"{name}.raw")
+    return operating_point("pm bench", name, "\n".join(header(bias, state, 0) + start) + "\n")
 
 
 def moved(start, source, state):

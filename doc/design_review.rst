@@ -213,7 +213,12 @@ to 19 and 22 to 28 of that review are taken with later work and are not entered 
      - medium
      - The input steps by 1 V at release and at the mode change. Each checked read is held to
        vref + offset + gain times the mean of its own eight input samples, with gain and offset
-       fitted to the last three reads of both events at their two levels. A tail much slower
-       than the run is still seen only in part, because the fit's reads carry it too.
+       fitted to the last three reads of both events at their two levels. With one level an
+       event the line passes through each event's own last reads, so each event is still held
+       to them, and it is the stepped input that makes a stale tap show. A tail much slower than
+       the run is still seen only in part (a 5 mV tail of 50 us still reads about 0.8 mV). The
+       second step falls at the mode pin's change, 33 ns before the last slow read, and its kick
+       on vref (0.9 mV at tt in CI) sets most of the 0.33 mV power-up figure; the step belongs
+       after that read.
      - tests/test_measure.py: an error on reads 5 to 8, a stale tap of the old level in the first
        fast reads (125 mV), and an input that is not stepped, which fails.

@@ -32,16 +32,21 @@ CAPS_SAMPLING = 4  # x(n) to x(n-3) from vin, each in one cap of its rotation
 EDGE_COLUMNS = ["vdd"] + WRITE_GATES + CAP_GATES + [name + "b" for name in WRITE_GATES + CAP_GATES]
 
 
+def sampling_instants(path, waves):
+    """Falling crossings of the sampling line at half its high level."""
+    high = waves["sample"].max()
+    if high < 0.5:
+        raise RecordError(f"{path}: the sampling line never rises")
+    return crossings(waves["time"], waves["sample"], high / 2, rising=False)
+
+
 class Run:
     """The input samples and the output reads of one channel run."""
 
     def __init__(self, path):
         waves = load(path, COLUMNS)
         time = waves["time"]
-        logic_high = waves["sample"].max()
-        if logic_high < 0.5:
-            raise RecordError(f"{path}: the sampling line never rises")
-        self.instants = crossings(time, waves["sample"], logic_high / 2, rising=False)
+        self.instants = sampling_instants(path, waves)
         self.inputs = at(time, waves["stimulus"], self.instants)
         self.segments = np.rint(at(time, waves["segment"], self.instants)).astype(int)
         ends = crossings(time, waves["valid"], waves["valid"].max() / 2, rising=False)
@@ -282,11 +287,7 @@ def instants(args):
     """Spread of the sampling instants against the tick grid: the latest minus the earliest offset
     of an instant from its grid point, with the grid placed on the first instant."""
     for path in args.waves:
-        waves = load(path, COLUMNS)
-        high = waves["sample"].max()
-        if high < 0.5:
-            raise RecordError(f"{path}: the sampling line never rises")
-        times = crossings(waves["time"], waves["sample"], high / 2, rising=False)
+        times = sampling_instants(path, load(path, COLUMNS))
         if times.size < 2:
             raise RecordError(f"{path}: {times.size} sampling instants, two needed")
         offsets = times - times[0] - TICK * np.rint((times - times[0]) / TICK)

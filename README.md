@@ -56,7 +56,7 @@ Every figure is from the transistor schematic in ngspice, with the phase generat
 | output offset, no mismatch | +0.945 mV | | | within 8 mV at 3 sigma (stretch) | long* |
 | supply current, channel with the d_cosim phase generator, one frame after valid | 1.819 mA fast, 0.496 mA slow | | | at most 2.4 / 0.7 mA with the phase generator (no total yet) | idd bench parts run on their own at tt, this tree |
 
-Every "long" run and the idd parts were made before the 15 and 14-device shifters and the bench clock with one breakpoint an edge, so they stand as best figures until they run again. The mode_change rows hold each of the first eight valid reads after an event to vref plus an offset plus a gain times the mean of its own eight input samples, with gain and offset fitted to the last three reads of both events; the input steps by 1 V at each event, so a sample left from before it would show. The summer_charge bench starts its transient from ngspice's transient fallback of the operating point (a note of signoff in CI), and its figure has not been checked against a run from a converged operating point.
+Every "long" run and the idd parts were made before the 15 and 14-device shifters and the bench clock with one breakpoint an edge, so they stand as best figures until they run again. The mode_change rows hold each of the first eight valid reads after an event to vref plus an offset plus a gain times the mean of its own eight input samples, with gain and offset fitted to the last three reads of both events. With one input level an event that holds each event to its own last three reads, and the input steps by 1 V at each event, so a sample left from before it would show. The second step falls 33 ns before the last slow read, whose vref it kicks by 0.9 mV, and that sets most of the 0.33 mV power-up figure (relative to vref the first reads lie within 0.05 mV of the last). The summer_charge bench starts its transient from ngspice's transient fallback of the operating point (a note of signoff in CI), and its figure has not been checked against a run from a converged operating point.
 
 The noise bench integrated to ten times each bandwidth before this tree and gave 155/132/189 uVrms; doc/failures/noise-above-ten-bandwidths.md has the change. The idd figures come from the idd bench's channel parts run on their own at tt. The rejection benches at fs/4 and fs/2 run the tone at 0, 90 and 180 degrees, and their figures are for the tone residual plus the fixed pattern; rej_fs2_slow has not run that way yet. doc/review-runs.md has these runs and the design review's recorded runs: the vref bound (18.08 dB with vref through 10 kohm and 10 pF) and supply sequencing, where the pin currents miss the 1 uA check.
 
