@@ -185,11 +185,13 @@ xsummern vinn en on vref voutn ibiasn vdd 0
 + wt_summer
 cloadn voutn 0 2p
 
-.options method=gear reltol=1e-4
+* The shunt conductance gives the plates between open switches a DC path. Without it the
+* operating point failed every stepping method and fell back to a transient one.
+.options method=gear reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
 save voutp voutn vref
-tran 50p 960n
+tran 1n 960n
 
 * END OF B AND HOLD
 meas tran yp_dump find v(voutp) at=820n
