@@ -138,19 +138,22 @@ Second review
      - high
      - valid waits 28 samples in fast mode and 13 in slow mode after reset and after a mode
        change.
-     - Logic bench; dc_gain runs through a fast-to-slow change (outside CI); mode_change bench
-       in CI at every corner (project row mode_change_valid, at most 1 mV): a slow power-up with
-       rst_n released at the end of a 10 us ramp, then a slow-to-fast change.
+     - Logic bench (valid stays low for the whole wait after every reset and every mode change
+       taken at a frame boundary); dc_gain runs through a fast-to-slow change (outside CI). In CI
+       at every corner, each row at most 1 mV: powerup_slow, a slow power-up with rst_n released
+       at the end of a 10 us ramp (row powerup_valid), and mode_change, a slow-to-fast change at
+       the first frame boundary after reset (row mode_change_valid).
    * - 13
      - A 2 ns skew between E and the vin CCs passes every fs/8 row but leaves 36.8 dB at the
        seventh harmonic, which aliases onto fs/8.
      - high
      - Sampling lags matched by construction (3 to 6 ps between a write and a vin CC); every
        sampling edge comes from the same tick.
-     - rej_harmonics_fast in CI at every corner: tones at 7fs/8 and 3fs/8 in one record, project
-       rows rej_7fs8_fast and rej_3fs8_fast (at least 40 dB), and the skew between E's write edge
-       and the vin CCs' sampling edges at the switch gates, row sampling_skew_fast (at most
-       0.7 ns). O never samples vin, so its edges are not part of the skew.
+     - rej_fast in CI at every corner: tones at 7fs/8 and 3fs/8 in one segment after the fs/8
+       tone, project rows rej_7fs8_fast and rej_3fs8_fast (at least 40 dB), and the skew between
+       E's write edge and the vin CCs' sampling edges at the switch gates, row
+       sampling_skew_fast (at most 0.7 ns). O never samples vin, so its edges are not part of
+       the skew.
    * - 14
      - Nine lines per element cannot open the inner plate before the outer one, so either
        signal-dependent charge reaches taps 4 to 7, or held caps are driven from their outer
@@ -211,14 +214,15 @@ to 19 and 22 to 28 of that review are taken with later work and are not entered 
      - mode_change took its settled output three reads after the eight it checks, with a DC
        input, so a stale tap could not show and a slow tail read low.
      - medium
-     - The input steps by 1 V at release and at the mode change. Each checked read is held to
-       vref + offset + gain times the mean of its own eight input samples, with gain and offset
-       fitted to the last three reads of both events at their two levels. With one level an
-       event the line passes through each event's own last reads, so each event is still held
-       to them, and it is the stepped input that makes a stale tap show. A tail much slower than
-       the run is still seen only in part (a 5 mV tail of 50 us still reads about 0.8 mV). The
-       second step falls at the mode pin's change, 33 ns before the last slow read, and its kick
-       on vref (0.9 mV at tt in CI) sets most of the 0.33 mV power-up figure; the step belongs
-       after that read.
+     - The input steps by 1 V before each event's reads: in powerup_slow between samples 4 and 5,
+       so a sample taken while the bias starts up shows if it stays in a tap, and in mode_change
+       between the last slow sample and the first fast one, so a slow-mode sample left in a tap
+       shows. The input is flat through each event's reads, and each checked read is held to the
+       mean of the event's last three. A tail much slower than the run is still seen only in
+       part (a 5 mV tail of 50 us reads about 0.8 mV); the bias bench holds the bias to 5 us
+       after the ramp. An earlier version fitted a gain and an offset to both events' last reads,
+       which with one level an event came to the same reference, and its second step fell 33 ns
+       before the last slow read and kicked vref by 0.9 mV.
      - tests/test_measure.py: an error on reads 5 to 8, a stale tap of the old level in the first
-       fast reads (125 mV), and an input that is not stepped, which fails.
+       fast reads (125 mV), a power-up alone, and an input that is not stepped before an event or
+       that moves through its reads, each of which fails.

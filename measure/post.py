@@ -176,7 +176,7 @@ def rejection(args):
 
 
 def tones(args):
-    """Several tones in one record (segment 3), each in a bin of its own, against one DC gain."""
+    """Several tones in one segment of a record, each in a bin of its own, against one DC gain."""
     bins = [alias_bin(cycles, args.length) for cycles in args.cycles]
     if len(set(bins)) < len(bins) or 0 in bins:
         raise RecordError(f"tones of {args.cycles} cycles in {args.length} samples share a bin")
@@ -185,7 +185,7 @@ def tones(args):
         raise RecordError(f"tones of {args.cycles} cycles in {args.length} samples need three phases")
     for path in args.waves:
         run = Run(path)
-        record = run.record(3, args.length)
+        record = run.record(args.segment, args.length)
         inputs, outputs, _ = record
         gain = tone_gain(run, [record])
         figures = []
@@ -245,17 +245,21 @@ def offset(args):
 
 def mode_change(args):
     """Error of the first valid reads after each event (power-up, mode change) against the
-    settled line of the channel.
+    event's settled output, the mean of its last reads.
 
-    The deck steps the input across each event, so a tap left from before the event shows. Each
-    read is compared with vref + offset + gain (x - vref), where x is the mean of its eight input
-    samples, and gain and offset are fitted to the last reads of every event, at their own levels."""
+    The deck holds the input flat through each event's reads and steps it before them, so a
+    sample left from before the step shows in the checked reads."""
     for path in args.waves:
         run = Run(path)
         breaks = np.nonzero(np.diff(run.reads) > 2 * SLOW_SAMPLE)[0] + 1
         groups = np.split(np.arange(run.reads.size), breaks)
         if len(groups) != args.events:
             raise RecordError(f"{path}: {len(groups)} runs of valid reads, {args.events} expected")
+        if np.any(run.newest < TAPS - 1):
+            raise RecordError(f"{path}: a valid read comes before the eighth sample")
+        taps = np.array([run.inputs[newest - TAPS + 1:newest + 1].mean() for newest in run.newest])
+
+        earlier = 0
         for group in groups:
             if group.size < CHECKED + SETTLED:
                 raise RecordError(f"{path}: {group.size} valid reads after an event, "
@@ -263,24 +267,20 @@ def mode_change(args):
             intervals = np.diff(run.reads[group])
             if np.any(np.abs(intervals - np.median(intervals)) > 0.1 * np.median(intervals)):
                 raise RecordError(f"{path}: valid skips a sample within a run of reads")
-        if np.any(run.newest < TAPS - 1):
-            raise RecordError(f"{path}: a valid read comes before the eighth sample")
+            checked, late = group[:CHECKED], group[-SETTLED:]
+            level = taps[late].mean()
+            if np.abs(taps[group] - level).max() > 1e-3:
+                raise RecordError(f"{path}: the input moves within the reads of an event")
+            before = run.inputs[earlier:run.newest[group[0]] - TAPS + 1]
+            if before.size == 0 or np.abs(before - level).max() < 0.1:
+                raise RecordError(f"{path}: the input is not stepped before an event's reads")
+            earlier = run.newest[group[-1]] + 1
 
-        taps = np.array([run.inputs[newest - TAPS + 1:newest + 1].mean() for newest in run.newest])
-        late = np.concatenate([group[-SETTLED:] for group in groups])
-        inputs = taps[late] - run.vref[late]
-        if np.ptp(inputs) < 0.1:
-            raise RecordError(f"{path}: the input is not stepped across the events")
-        gain, offset = np.polyfit(inputs, run.outputs[late] - run.vref[late], 1)
-
-        for group in groups:
-            checked = group[:CHECKED]
-            expected = run.vref[checked] + offset + gain * (taps[checked] - run.vref[checked])
-            error = run.outputs[checked] - expected
+            settled = (run.outputs[late] - run.vref[late]).mean()
+            error = run.outputs[checked] - run.vref[checked] - settled
             print(f"first_valid_us = {1e6 * run.reads[group[0]]:.3f}")
             print(f"valid_error_mv = {1000 * np.abs(error).max():.3f}")
-        print(f"settled_gain_db = {spectrum.db(gain):.4f}")
-        print(f"settled_offset_mv = {1000 * offset:.3f}")
+            print(f"settled_output_mv = {1000 * settled:.3f}")
 
 
 def instants(args):
@@ -338,6 +338,7 @@ def main(argv=None):
                                  help="cycles of each tone in the record")
             command.add_argument("--length", type=int, default=16)
             command.add_argument("--amplitude", type=float, required=True, help="peak of each tone, volts")
+            command.add_argument("--segment", type=int, default=3, help="segment marker of the tones")
         if name == "mode_change":
             command.add_argument("--events", type=int, required=True, help="power-ups and mode changes")
         if name == "thd":

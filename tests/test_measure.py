@@ -151,6 +151,19 @@ def test_each_harmonic_at_its_own_bin(records, capsys, name, seventh, third):
     assert result["input_amplitude_3fs8_v"] == pytest.approx(0.5, rel=1e-4)
 
 
+def test_tones_of_each_segment(records, capsys):
+    path = str(records / "fs8_then_harmonics.txt")
+    fs8 = figures(capsys, ["tones", path, "--cycles", "2", "--amplitude", "0.5"])
+    assert fs8["rejection_fs8_db"] == pytest.approx(48.0, abs=0.01)
+    harmonics = figures(capsys, ["tones", path, "--segment", "4"] + HARMONICS)
+    assert harmonics["rejection_7fs8_db"] == pytest.approx(46.0, abs=0.01)
+    assert harmonics["rejection_3fs8_db"] == pytest.approx(52.0, abs=0.01)
+
+
+def test_tones_of_a_missing_segment_fail(records):
+    assert post.main(["tones", str(records / "harmonics_low_seventh.txt"), "--segment", "4"] + HARMONICS) == 1
+
+
 @pytest.mark.parametrize("name", ["harmonics_short_seventh.txt", "harmonics_short_third.txt"])
 def test_harmonic_of_the_wrong_amplitude_fails(records, name):
     assert post.main(["tones", str(records / name)] + HARMONICS) == 1
@@ -221,10 +234,18 @@ def test_mode_change_finds_a_stale_tap(records, capsys):
     assert errors == pytest.approx([0.0, 125.0], abs=1e-2)
 
 
+def test_mode_change_checks_a_power_up_alone(records, capsys):
+    assert post.main(["mode_change", str(records / "power_up.txt"), "--events", "1"]) == 0
+    errors = [float(line.split(" = ")[1]) for line in capsys.readouterr().out.splitlines()
+              if line.startswith("valid_error_mv")]
+    assert errors == pytest.approx([0.8], abs=1e-3)
+
+
 @pytest.mark.parametrize("name, events", [("mode_change.txt", 1), ("mode_change.txt", 3),
                                           ("mode_change_short.txt", 2), ("mode_change_skip.txt", 2),
-                                          ("mode_change_flat.txt", 2)])
-def test_mode_change_fails_on_a_wrong_count_short_run_skip_or_flat_input(records, name, events):
+                                          ("mode_change_flat.txt", 2), ("mode_change_one_step.txt", 2),
+                                          ("mode_change_ramp.txt", 2)])
+def test_mode_change_fails_on_a_wrong_count_short_run_skip_unstepped_or_moving_input(records, name, events):
     assert post.main(["mode_change", str(records / name), "--events", str(events)]) == 1
 
 

@@ -1,4 +1,4 @@
-// Checks that no two lines joining driven nodes are ever on together.
+// Checks that no two lines joining driven nodes are ever on together, and the valid wait after a reset or a mode change.
 `timescale 1ns / 1ps
 
 module overlap_tb;
@@ -87,6 +87,23 @@ module overlap_tb;
         forbid(lines[90], lines[88], "summer reset and Cf b use");
     endtask
 
+    // VALID WAIT
+    // After a reset or a mode change taken at a frame boundary, valid must stay low for the whole
+    // wait of the new mode, from the clock edge that restarts the wait to every valid pulse.
+    realtime restarted = 0;
+    int      pulses = 0;
+
+    always @(posedge clk)
+        if (!dut.run_n || (dut.frame_end && dut.fast != dut.mode_sync[1])) restarted = $realtime;
+
+    always @(posedge valid) begin
+        if ($realtime - restarted < (dut.fast ? 28 * 8 * 31.25 : 13 * 32 * 31.25)) begin
+            failures++;
+            if (failures <= 20) $display("valid at %0t ns, %0.1f ns after a restart", $time, $realtime - restarted);
+        end
+        pulses++;
+    end
+
     // sample just after every edge and just before the next
     always @(posedge clk) begin
         #1 check_lines();
@@ -109,6 +126,7 @@ module overlap_tb;
         end
         repeat (400) @(posedge clk);
         $display("checks = %0d", checks);
+        $display("valid pulses = %0d", pulses);
         $display("failures = %0d", failures);
         $finish;
     end

@@ -207,6 +207,16 @@ def write_all(folder):
     stale = dict(events, residual=lambda s, n: 1.0 / 8 * (31 <= n <= 32))
     record(folder, "mode_change_stale_tap.txt", stepped, **stale)
 
+    # the same events with the second step left out, and with the input ramping through the
+    # reads of the second event
+    record(folder, "mode_change_one_step.txt", stepped[:2] + [(1, 23, level(VREF + 0.5))], **events)
+    ramped = stepped[:2] + [(1, 23, lambda t: VREF - 0.5 + 2e3 * (t - 22 * TICKS * TICK))]
+    record(folder, "mode_change_ramp.txt", ramped, **events)
+
+    # a power-up alone: the input steps after sample 2 and reads 11 to 21 follow, the second 0.8 mV low
+    record(folder, "power_up.txt", [(1, 3, level(VREF - 0.5)), (1, 19, level(VREF + 0.5))],
+           gap=set(range(1, 11)), residual=lambda s, n: -0.8e-3 * (n == 11))
+
     # a level at vref with the output 1.5 mV high
     record(folder, "offset.txt", [(1, 12, level(VREF))], residual=lambda s, n: 1.5e-3, gain=0.98)
 
@@ -250,6 +260,12 @@ def write_all(folder):
                                         ("harmonics_short_third.txt", 46.0, 52.0, (0.5, 0.45))):
         segments, residual = harmonics(seventh, third, sizes)
         record(folder, name, segments, residual, gain=0.98)
+
+    # the fs/8 tone with a residual 48 dB down, then the two harmonics 46 and 52 dB down as segment 4
+    segments, residual = harmonics(46.0, 52.0)
+    fs8 = 0.98 * 0.5 * 10 ** (-48.0 / 20)
+    record(folder, "fs8_then_harmonics.txt", before_tone + [(3, 24, tone(0.5, 2)), (4, 24, segments[-1][2])],
+           lambda s, n: (s == 3) * fs8 * math.cos(2 * math.pi * n / 8) + residual(3 * (s == 4), n), gain=0.98)
 
     # sampling edges: E's write 0.3 ns late on its nmos gates and the x(n-2) cap of slot 1 0.5 ns
     # early on its nmos gate, so 0.8 ns; then the worst pair on the pmos gates; then a write edge missing
