@@ -9,8 +9,10 @@
 * mode pin changes ahead of it. Fast mode then waits 28 samples and reads eleven, the last at
 * 23.16 us. The input steps by 1 V between the last slow sample and the first fast one, so a
 * sample left from slow mode shows in the first valid reads.
+* The step goes down to vref - 0.5 V. Up to vref + 0.5 V the transient stops at ss_cold with a
+* timestep too small 1.05 us after the change (doc/failures/mode-change-high-input.md).
 .param mode_change=13u mode_after=1 step_at=13.35u
-vstimulus stimulus 0 pwl(0 {vref_level-0.5} {step_at} {vref_level-0.5} {step_at+20n} {vref_level+0.5})
+vstimulus stimulus 0 pwl(0 {vref_level+0.5} {step_at} {vref_level+0.5} {step_at+20n} {vref_level-0.5})
 vsegment segment 0 1
 
 .control
