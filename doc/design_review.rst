@@ -216,8 +216,9 @@ to 19 and 22 to 28 of that review are taken with later work and are not entered 
      - medium
      - The input steps by 1 V before each event's reads: in powerup_slow between samples 4 and 5,
        so a sample taken while the bias starts up shows if it stays in a tap, and in mode_change
-       between the last slow sample and the first fast one, so a slow-mode sample left in a tap
-       shows. The input is flat through each event's reads, and each checked read is held to the
+       between the last slow sample and the first fast one, down to vref - 0.5 V, so a slow-mode
+       sample left in a tap shows. Stepping up to vref + 0.5 V stops the transient at ss_cold
+       (signoff/pending, cause not traced). The input is flat through each event's reads, and each checked read is held to the
        mean of the event's last three. A tail much slower than the run is still seen only in
        part (a 5 mV tail of 50 us reads about 0.8 mV); the bias bench holds the bias to 5 us
        after the ramp. An earlier version fitted a gain and an offset to both events' last reads,

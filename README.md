@@ -31,7 +31,7 @@ Every figure is from the transistor schematic in ngspice, with the phase generat
 | ripple rejection, function bench | 64.31 dB | 63.58 dB | 60.40 dB | at least 40 dB | CI |
 | DC gain, function bench | -0.010 dB | +0.035 dB | -0.146 dB | | CI |
 | sampling instants' spread against the tick grid, function bench (project row) | 0 ps | 0 ps | 0 ps | at most 20 ps | CI |
-| rejection at fs/8, fast (rej_fast) | 61.54 dB | 63.47 dB | 58.54 dB | at least 40 dB (50 dB stretch at tt) | CI |
+| rejection at fs/8, fast (rej_fast and rej_fs8_fast) | 61.54 dB | 63.47 dB | 58.54 dB | at least 40 dB (50 dB stretch at tt) | CI |
 | rejection at fs/8, fast, 8 mismatch samples | 58.87 to 61.29 dB | | | at least 40 dB in each | CI |
 | worst phase margin, full bias | 66.28 deg | 69.96 deg | 60.27 deg | at least 55 deg | CI, real cells fed from wt_bias |
 | worst phase margin, quarter bias | 74.88 deg | 79.53 deg | 69.15 deg | at least 55 deg | CI, real cells fed from wt_bias |
@@ -40,12 +40,12 @@ Every figure is from the transistor schematic in ngspice, with the phase generat
 | bias settling after a 10 us ramp, slow | 0 us | 0 us | 0 us | at most 5 us | CI |
 | fast/slow bias ratio | 3.998 | 3.998 | 3.997 | 4 within 10% | CI |
 | start-up device gate, running | 4.1 mV | 4.2 mV | 3.6 mV | under 0.1 V | CI |
-| rejection at 7fs/8, fast (project row) | 59.36 dB | 58.81 dB | 57.82 dB | at least 40 dB | CI |
-| rejection at 3fs/8, fast, same record (project row) | 75.16 dB | 81.42 dB | 64.83 dB | at least 40 dB | CI |
+| rejection at 7fs/8, fast, second segment of rej_fast (project row) | 60.82 dB | 60.23 dB | 58.65 dB | at least 40 dB | CI |
+| rejection at 3fs/8, fast, same segment (project row) | 76.36 dB | 74.14 dB | 66.09 dB | at least 40 dB | CI |
 | sampling-edge skew, E write to vin CCs, fast (project row) | 0.027 ns | 0.033 ns | 0.024 ns | at most 0.7 ns | CI |
-| first eight valid reads after a slow power-up, worst error against the settled line (project row) | 0.332 mV | 0.342 mV | 0.319 mV | at most 1 mV | CI |
-| first eight valid reads after a slow-to-fast change, worst error against the settled line (project row) | 0.000 mV | 0.000 mV | 0.000 mV | at most 1 mV | CI |
-| summer charge transfer, eight taps into Cf, error of the sum (project row) | -0.0001 % | -0.0016 % | -0.012 % | within 0.5 % | CI |
+| first eight valid reads after a slow power-up at the end of a 10 us ramp, worst error against the settled output (powerup_slow, project row) | 0.357 mV | 0.281 mV | 0.321 mV | at most 1 mV | CI |
+| first eight valid reads after a slow-to-fast change, worst error against the settled output (mode_change, project row) | 0.000 mV | 0.000 mV | 0.000 mV | at most 1 mV | CI |
+| summer charge transfer, eight taps into Cf, error of the sum (project row) | -0.0001 % | -0.0017 % | -0.012 % | within 0.5 % | CI |
 | wt_bias output, fast mode | 10.01 uA | 7.44 uA | 14.46 uA | | CI |
 | DC gain, fast then slow mode in one transient | -0.010 / -0.011 dB | | | within 0.2 dB | long* |
 | rejection at fs/4, fast, three tone phases | 55.63 dB | | | at least 40 dB | long |
@@ -56,7 +56,7 @@ Every figure is from the transistor schematic in ngspice, with the phase generat
 | output offset, no mismatch | +0.945 mV | | | within 8 mV at 3 sigma (stretch) | long* |
 | supply current, channel with the d_cosim phase generator, one frame after valid | 1.819 mA fast, 0.496 mA slow | | | at most 2.4 / 0.7 mA with the phase generator (no total yet) | idd bench parts run on their own at tt, this tree |
 
-Every "long" run and the idd parts were made before the 15 and 14-device shifters and the bench clock with one breakpoint an edge, so they stand as best figures until they run again. The mode_change rows hold each of the first eight valid reads after an event to vref plus an offset plus a gain times the mean of its own eight input samples, with gain and offset fitted to the last three reads of both events. With one input level an event that holds each event to its own last three reads, and the input steps by 1 V at each event, so a sample left from before it would show. The second step falls 33 ns before the last slow read, whose vref it kicks by 0.9 mV, and that sets most of the 0.33 mV power-up figure (relative to vref the first reads lie within 0.05 mV of the last). The summer_charge bench starts its transient from ngspice's transient fallback of the operating point (a note of signoff in CI), and its figure has not been checked against a run from a converged operating point.
+Every "long" run and the idd parts were made before the 15 and 14-device shifters and the bench clock with one breakpoint an edge, so they stand as best figures until they run again. The two valid rows hold each of the first eight valid reads after their event to the mean of the event's last three reads. The input steps by 1 V before the reads and stays flat through them, so a sample left from before the step would show: in powerup_slow between samples 4 and 5, which were taken while the bias started up, and in mode_change between the last slow sample and the first fast one, down to vref - 0.5 V. With the step going up to vref + 0.5 V the mode_change transient stops at ss_cold with a timestep too small, a case listed in signoff/pending with doc/failures/mode-change-high-input.md. After the power-up the first read is 0.36 mV off at tt and the next seven lie within 0.03 mV. A tail much slower than the run would be seen only in part, and the bias bench holds the bias to its settling limit. The logic bench checks that valid stays low for the whole wait after every reset and every mode change.
 
 The noise bench integrated to ten times each bandwidth before this tree and gave 155/132/189 uVrms; doc/failures/noise-above-ten-bandwidths.md has the change. The idd figures come from the idd bench's channel parts run on their own at tt. The rejection benches at fs/4 and fs/2 run the tone at 0, 90 and 180 degrees, and their figures are for the tone residual plus the fixed pattern; rej_fs2_slow has not run that way yet. doc/review-runs.md has these runs and the design review's recorded runs: the vref bound (18.08 dB with vref through 10 kohm and 10 pF) and supply sequencing, where the pin currents miss the 1 uA check.
 
@@ -64,9 +64,9 @@ The channel powers up in its reset state. Until wt_pgood sees vddd above about 0
 
 ## Simulation cost
 
-A fast-mode channel run of 12.5 us (the function bench) takes about 870 to 960 CPU s and 20,000 timepoints on one thread in CI, and mode_change (33.5 us of slow mode and 11 us of fast mode) about 1,600 to 1,700. That is well above the plan's 4 and 8 CPU minutes a run. doc/simulation-cost.md has the profile: 65% of the time is in the PSP model, and the six line-switching instants of each sample, where the 55 shifters and the switches they drive take 40 timepoints of four to five iterations each, set the count. Side by side at tt with the design of commit 5ee6766, a fast microsecond now costs 0.85 and a slow one 0.72 of what it did, from leaner shifters (15 and 14 devices) and a bench clock whose edges set one breakpoint each. pm and noise solve each state's operating point once and start every AC and noise run from it, and take 44 to 101 CPU s a corner in CI. CI runs the fast fs/8 record at three corners and eight mismatch samples, the function bench, mode_change and rej_harmonics_fast at three corners, and the block benches. The other channel benches are in benches/long_runs.toml.
+A fast-mode channel run of 12.5 us (the function bench) takes about 890 to 970 CPU s and 20,000 timepoints on one thread in CI, and a slow-mode run of 33.7 us (powerup_slow) about 960 to 1,060. That is well above the plan's 4 and 8 CPU minutes a run. doc/simulation-cost.md has the profile: 65% of the time is in the PSP model, and the six line-switching instants of each sample, where the 55 shifters and the switches they drive take 40 timepoints of four to five iterations each, set the count. Side by side at tt with the design of commit 5ee6766, a fast microsecond now costs 0.85 and a slow one 0.72 of what it did, from leaner shifters (15 and 14 devices) and a bench clock whose edges set one breakpoint each. pm and noise solve each state's operating point once and start every AC and noise run from it, and take 37 to 86 CPU s a corner in CI. CI runs rej_fast (the fs/8 tone, then the tones at 7fs/8 and 3fs/8) at three corners, the fs/8 record alone at tt and eight mismatch samples, the function bench, mode_change and powerup_slow at three corners, and the block benches. The other channel benches are in benches/long_runs.toml.
 
-CI (.ci/run on a clean clone of commit e839885 with an empty HOME, 8 cores) took 70.8 minutes of wall time: 62.5 minutes for the spec check's 33 runs, 6.8 minutes for the two planted faults (both caught), and the rest for installing, building and the tests. That misses the 60-minute target. signoff starts the runs in the order of the specification's rows, so mode_change, the longest, starts after 26 to 35 minutes and sets the end. Its verdict is SIGNOFF OPEN, with every open row in signoff/pending.
+CI (.ci/run on a clean clone of commit e19347c with an empty HOME, 8 cores) took 53.9 minutes of wall time on this machine: 51.8 minutes for the spec check's 31 runs, 0.6 minutes for the two planted faults (both caught), and the rest for installing, building and the tests. Its verdict is SIGNOFF OPEN, with every open row in signoff/pending. The CI before (commit e839885) took 70.8 minutes. doc/simulation-cost.md has each bench's CPU time in CI.
 
 ## Tools
 

@@ -52,8 +52,10 @@ Each try ran the same 3.5 us (first table) or the whole tt function bench (secon
 | as above with the trapezoidal method, 12.5 us | 1,039 | 19,674 | 66.503 dB | -0.0065 dB |
 | reference of a later batch (2614131), 12.5 us | 903.1 | 24,737 | 63.293 dB | -0.0081 dB |
 | 15 and 14-device shifters, same batch, 12.5 us | 851.4 | 24,769 | 65.626 dB | -0.0127 dB |
+| reference of a later batch (a8d4a96: 15 and 14-device shifters, clock marks), 12.5 us | 926.9 | 19,844 | 64.312 dB | -0.0099 dB |
+| xtrtol 7, same batch, 12.5 us | 844.9 | 17,616 | 49.883 dB | -0.0090 dB |
 
-The trapezoidal method moves the rejection by 1.0 to 2.4 dB, so it is not kept; the solver settings stay at gear with `xtrtol=5`. Looser charge and relative tolerances stop the run where a latch resolves within one long step, and the clock through a DAC bridge lets the sampling edge wander with the step, so neither is kept either. Moving the end of the function record from 13.5 to 12.5 us reads the first 16 valid outputs in place of the last 16 and moves the rejection by 0.012 dB, so it is kept.
+The trapezoidal method moves the rejection by 1.0 to 2.4 dB and xtrtol 7 by 14.4 dB, so neither is kept; the solver settings stay at gear with `xtrtol=5`. Looser charge and relative tolerances stop the run where a latch resolves within one long step, and the clock through a DAC bridge lets the sampling edge wander with the step, so neither is kept either. Moving the end of the function record from 13.5 to 12.5 us reads the first 16 valid outputs in place of the last 16 and moves the rejection by 0.012 dB, so it is kept.
 
 ## Clock edges
 
@@ -111,15 +113,49 @@ The aim was a fast and a slow microsecond at half of what they cost on commit 5e
 | function bench, fast mode, 12.5 us | 1,108.6 | 24,737 | 938.8 | 19,844 | 0.847 |
 | mode_change up to the mode change, slow mode, 33.5 us | 1,302.3 | 33,568 | 935.2 | 19,567 | 0.718 |
 
-Both miss the target of 0.5 after three recorded tries on the shifter (the one-stage shifter, the line-fed force device and the kept line-driven pull-down) and two on the clock (marks on both edges, kept, and on rising edges alone, dropped). What limits a fast microsecond is the six line-switching instants of each sample, each about 40 timepoints of four to five iterations while the shifter latches flip and the gates share charge. The clock marks do not touch them, and the shifter keeps two output stages, because a single stage skews the two halves of a transmission gate by 0.2 to 0.9 ns (failure note on the one-stage shifter) and that skew offset the channel before. A slow microsecond has four times fewer switching instants, so the clock marks take more off it, and what is left there is the quiet tick of 10 timepoints and the same switching instants.
+Both miss the target of 0.5 after three recorded tries on the shifter (the one-stage shifter, the line-fed force device and the kept line-driven pull-down) and two on the clock (marks on both edges, kept, and on rising edges alone, dropped). A looser truncation limit on the tree with both (xtrtol 7, function table above) took 0.91 of the CPU time and lost 14.4 dB of ripple rejection, so the solver settings stay. What limits a fast microsecond is the six line-switching instants of each sample, each about 40 timepoints of four to five iterations while the shifter latches flip and the gates share charge. The clock marks do not touch them, and the shifter keeps two output stages, because a single stage skews the two halves of a transmission gate by 0.2 to 0.9 ns (failure note on the one-stage shifter) and that skew offset the channel before. A slow microsecond has four times fewer switching instants, so the clock marks take more off it, and what is left there is the quiet tick of 10 timepoints and the same switching instants.
 
 ## What runs in CI
 
-`signoff run` runs rej_fast at three corners, rej_fs8_fast at tt and at its eight mismatch samples (the nominal tt run serves the stretch row), the function bench, pm, noise and bias at three corners, then the project's benches mode_change, rej_harmonics_fast and summer_charge at three corners, and last the two planted faults, which rerun summer_charge and bias at every corner. The other channel benches stay in benches/long_runs.toml, run with `make long BENCH=NAME CORNER=CORNER`, and their rows stand in signoff/pending with their best figures.
+`signoff run` runs rej_fast at three corners, rej_fs8_fast at tt and at its eight mismatch samples (the nominal tt run serves the stretch row), the function bench, pm, noise and bias at three corners, then the project's benches mode_change, powerup_slow and summer_charge at three corners, and last the two planted faults, which rerun summer_charge and bias at every corner. The other channel benches stay in benches/long_runs.toml, run with `make long BENCH=NAME CORNER=CORNER`, and their rows stand in signoff/pending with their best figures.
 
-CI (`.ci/run` on a clean clone of commit e839885, empty HOME, 8 cores) took 70.8 minutes of wall time on this machine: 62.5 minutes for the spec check's 33 runs, 6.8 minutes for the faults and 1.5 minutes for installing, building and the tests. That misses the 60-minute target. The CPU times of its runs are below. The channel benches and pm and noise print their own; bias and summer_charge print none, so their figures are the wall time from deck to log under full load.
+signoff starts the runs in the order of the rows, the lock's first, so the project's benches get a worker only after about 35 minutes. What sets CI's time is therefore the CPU of all runs together and the length of the project's runs. Three changes cut both.
+
+- summer_charge stepped at 50 ps over its whole 0.96 us, and its operating point failed every stepping method and fell back to a transient one, because the plates between open switches had no DC path. With the channel's 1e12 ohm shunt and a 1 ns output step it takes 27 to 35 s a corner instead of 200 to 490 s, and the gain error moves by at most 0.0001 % (tt -0.00014 %, ss_cold -0.0017 %, ff_hot -0.012 %). With the summer_cc_large patch it reads +1.555, +1.554 and +1.543 %. The faults now take one minute instead of seven.
+- mode_change ran both valid events in one 44.5 us transient, which started last and ended last. powerup_slow now runs the slow power-up alone (33.7 us, 10 us ramp) and mode_change a slow-to-fast change at the first frame boundary after reset (23.3 us, reset released after the 100 ns ramp), so the two run side by side. Together they cost more CPU than the one run, but each is shorter. The logic bench now checks that valid stays low for the whole wait after every reset and every mode change, which the single run had shown only for one change.
+- rej_fast carries the tones at 7fs/8 and 3fs/8 with the sampling-edge skew in a second segment after its fs/8 tone, and rej_harmonics_fast is gone, which saves three runs of power-up and valid wait. rej_fs8_fast keeps the fs/8 tone alone for its nine runs. The sample between the two segments is marked apart and not read, because a segment's last read comes half a sample after the input moves on and the step kicks vref. That kept the fs/8 figures of rej_fast equal to those of rej_fs8_fast at tt (61.537 and 61.538 dB in CI), where reading that sample had given 61.216 dB.
+
+We ran each change at tt against the unchanged tree (a8d4a96), six runs at once for the first batch and two for the second.
+
+| run at tt | simulated | CPU s | timepoints | figure |
+| --- | --- | --- | --- | --- |
+| mode_change, a8d4a96 | 33.5 us slow, 11 us fast | 1,714.0 | 37,893 | 0.332 mV |
+| rej_fast, a8d4a96 | 14.8 us fast | 1,162.4 | 23,172 | 61.538 dB |
+| rej_harmonics_fast, a8d4a96 | 14.8 us fast | 1,148.4 | 23,342 | 59.358 and 75.159 dB |
+| powerup_slow | 33.7 us slow | 1,031.9 | 19,803 | 0.357 mV |
+| mode_change, first version (one read short) | 13.6 us slow, 9.4 us fast | 1,243.5 | 24,997 | |
+| rej_fast with the harmonic segment, reading the last fs/8 sample | 20.8 us fast | 1,549.0 | 33,398 | 63.370, 60.818 and 76.356 dB |
+| mode_change, second batch | 13.6 us slow, 9.7 us fast | 1,120.3 | 26,197 | 0.000 mV |
+
+The 63.370 dB of the first merged rej_fast read the fs/8 tone one sample later than rej_fs8_fast, a phase of the tone that reads 1.8 dB higher. The figures of one tone phase differ by that much, and the next tone records read the worst over the phase.
+
+CI (`.ci/run` on a clean clone of commit 7bffdee, empty HOME, 8 cores) took 59.9 minutes on this machine: 57.0 minutes for the spec check's 31 runs, 1.0 minute for the faults and 1.9 minutes for installing, building and the tests. mode_change stopped at ss_cold there with a timestep too small (doc/failures/mode-change-high-input.md; the bench now steps its input down), so its run was 8.5 minutes long instead of about 20, and three probes of the fix shared the machine for the last ten minutes. Its CPU times are below. The channel benches and pm and noise print their own; bias and summer_charge print none, so their figures are the wall time from deck to log under full load.
 
 | bench | simulated | tt | ss_cold | ff_hot | mismatch samples at tt |
+| --- | --- | --- | --- | --- | --- |
+| rej_fast | 20.8 us fast | 1,753 | 1,731 | 1,749 | |
+| rej_fs8_fast | 14.8 us fast | 1,107 | | | 1,132 to 1,218 |
+| function | 12.5 us fast | 974 | 955 | 888 | |
+| mode_change | 13.6 us slow, 9.7 us fast | 1,243 | stopped | 1,215 | |
+| powerup_slow | 33.7 us slow | 985 | 1,062 | 963 | |
+| pm | AC | 86 | 78 | 68 | |
+| noise | AC and noise | 45 | 54 | 37 | |
+| bias (wall) | 40 us | 43 | 111 | 43 | |
+| summer_charge (wall) | 0.96 us | 21 | 25 | 24 | |
+
+CI on a clean clone of commit e19347c, which steps mode_change's input down, took 53.9 minutes on this machine (spec 51.8 minutes, faults 0.6), and every run finished: mode_change 1,026/1,068/997 CPU s and powerup_slow 837/850/760 at tt/ss_cold/ff_hot, 0.000 mV and 0.357/0.281/0.321 mV. The other figures equal those of 7bffdee. The runs add up to about 25,800 CPU s if mode_change at ss_cold is counted as a whole run of about 1,230 s, the same as before, so a perfect packing on 8 cores still takes 54 minutes. What changed is the packing: the project's runs start at 36 to 41 minutes and take 16 to 21, where mode_change took 27. A whole mode_change run at ss_cold, started at 38.3 minutes, would have ended at about 59 minutes, so this CI would have taken about 62 minutes with it. The CI before this change (commit e839885, table below) took 70.8 minutes, and the same tree again 66.9.
+
+| bench, CI of e839885 | simulated | tt | ss_cold | ff_hot | mismatch samples at tt |
 | --- | --- | --- | --- | --- | --- |
 | rej_fast | 14.8 us fast | 1,108 | 1,175 | 1,137 | |
 | rej_fs8_fast | 14.8 us fast | 1,029 | | | 1,036 to 1,185 |
@@ -133,7 +169,7 @@ CI (`.ci/run` on a clean clone of commit e839885, empty HOME, 8 cores) took 70.8
 | summer_charge with summer_cc_large (wall) | 0.96 us | 199 | 405 | 180 | |
 | bias with bias_startup_off (wall) | 40 us | 31 | 51 | 42 | |
 
-The spec's runs add up to about 25,800 CPU s, so even a perfect packing on 8 cores takes 54 minutes. signoff starts the runs in the order of the rows, the lock's first, so mode_change, the longest run, starts only after every run of the lock's rows has a worker: its tt run at about 26 minutes and its other corners at about 35, and the last ends at 62.5 minutes. The twelve fast fs/8 records (rej_fast at three corners, rej_fs8_fast at tt and eight samples) take half of the CPU. Before this change CI took 108.1 minutes on commit d9f6728 on another machine. That CI's function bench took 1,172 CPU s, and the same design (commit 2614131) took 1,108.6 here in the batch above, so the two machines are within about 6% and the CI times compare roughly.
+Before that, CI took 108.1 minutes on commit d9f6728 on another machine. That CI's function bench took 1,172 CPU s, and the same design (commit 2614131) took 1,108.6 here in the batch above, so the two machines are within about 6% and the CI times compare roughly.
 
 ## Phase-margin and noise benches
 
