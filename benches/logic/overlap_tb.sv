@@ -90,6 +90,7 @@ module overlap_tb;
     // VALID WAIT
     // After a reset or a mode change taken at a frame boundary, valid must stay low for the whole
     // wait of the new mode, from the clock edge that restarts the wait to every valid pulse.
+    // The 28 and 13 samples are typed here, not read from the RTL, so a shorter wait fails.
     realtime restarted = 0;
     int      pulses = 0;
 
