@@ -26,7 +26,7 @@ Each run stops at a clock edge a few cycles after the counters start, and which 
 
 ## One flop stops as well
 
-A deck of one sg13g2_dfrbpq_1 toggling through an sg13g2_inv_1, clocked through an sg13g2_buf_8 from the bench's 50 ohm source, reset released at 0.26 us, 2 us at tt, stops the same way. We ran it in four variants (1 ns or 2 ns clock edges, with or without 5 fF on clk) under each method, at the worktree's head (d71a422), ngspice-45:
+A deck of one sg13g2_dfrbpq_1 toggling through an sg13g2_inv_1, clocked through an sg13g2_buf_8 from the bench's 50 ohm source, reset released at 0.26 us, 2 us at tt, stops the same way. We ran it in four variants (1 ns or 2 ns clock edges, with or without 5 fF on clk) under each method, on commit d71a422 with ngspice-45:
 
 | options | gear, variants stopped | trap, variants stopped |
 | --- | --- | --- |
@@ -60,6 +60,8 @@ Per simulated us, including the 0.26 us in reset, the trap deck cost 383 CPU s a
 At 1,000 CPU s a us the bench's logic windows (3.9 us fast, 14.4 us slow) would take about 4,000 and 14,400 CPU s on top of the channel parts' 1,944, which is past the bench's 240 minutes. A shorter slow window would need the per-sample spread of the logic current, which no run has reached yet.
 
 ## Where it stands
+
+The idd bench runs its channel part with the d_cosim phase generator over one frame after valid rises, and the standard-cell part in a deck of its own. The channel part gives 1.819 mA at tt in fast mode (valid at 8.60 us, 934 CPU s) and 0.496 mA in slow mode (valid at 14.60 us, 1,010 CPU s). The standard-cell part stops as above, so the bench fails.
 
 The cause of the non-convergence is not found. It shows up with one flop and its clock buffer under ngspice-45 and PSP 103, so it is not in the generated netlist or in one of the bench's sources, and no option set tried runs every case. The bench is unchanged, so both idd rows stay in signoff/pending with the channel part as their best figure. Still to try:
 
