@@ -116,7 +116,7 @@ def logic(mode):
     return figure(log, "logic_vddd_ma"), log
 
 
-def main():
+def main(parts):
     seconds, points, analog = 0.0, 0, {}
     try:
         # the channel parts first, so that their figures stand even when a logic run stops
@@ -125,7 +125,8 @@ def main():
             print(f"idd_{mode}_channel_ma = {analog[mode]:.4f}")
             run_seconds, run_points = stats(log)
             seconds, points = seconds + run_seconds, points + run_points
-        for mode in ("fast", "slow"):
+        # No total is printed without the logic's share, so the supply current rows stay open.
+        for mode in ("fast", "slow") if parts == "all" else ():
             digital, log = logic(mode)
             print(f"idd_{mode}_logic_ma = {digital:.4f}")
             print(f"idd_{mode}_ma = {analog[mode] + digital:.4f}")
@@ -141,4 +142,6 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    if sys.argv[1:] not in (["channel"], ["all"]):
+        sys.exit("usage: idd.py channel|all")
+    sys.exit(main(sys.argv[1]))

@@ -1,14 +1,15 @@
-* whisper-tap channel: rejection of a 1.0 Vpp tone at fs/2, at three phases, slow mode
+* whisper-tap channel: rejection of a 1.0 Vpp tone at fs/2, three tone phases of twelve reads, slow mode
 .model wt_phasegen_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/wt_phasegen.vvp"]
 .include benches/wt_phasegen_cosim.sp
-.param fast=0 tone_cycles=8
+.param fast=0
 .include benches/channel.inc
-.include benches/rejection.inc
+.param tone_a=6 tone_b=0 phases=3 reads=12 tone_c=0 tone_d=0
+.include benches/tone_record.inc
 
 .control
 set xtrtol=5
 save v(stimulus) v(vref) v(vout) v(valid) v(xdut.d_c0_e) v(segment)
-tran 10n 97.5u
+tran 10n 79.6u
 wrdata waves.txt v(stimulus) v(vref) v(vout) v(valid) v(xdut.d_c0_e) v(segment)
 rusage time tranpoints traniter
 .endc

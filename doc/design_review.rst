@@ -173,11 +173,11 @@ Second review
        at the same offset into their segments. The fixed pattern of the switch sequence and
        the tone's residual are separated and the rejection is taken for their sum. The run
        fails unless the sampled input amplitude is 0.5 V within 2 %.
-     - tests/test_measure.py: test_nyquist_at_zero_crossings_fails,
-       test_nyquist_of_one_phase_fails and test_nyquist_needs_three_phases fail the wrong
-       records; test_nyquist_takes_the_worst_phase_and_the_pattern and
-       test_quarter_rate_adds_the_pattern assert the known residual and pattern. rej_fs2_* and
-       rej_fs4_* run outside CI (figures in README).
+     - tests/test_record.py: test_fs2_at_its_zero_crossings_fails and
+       test_even_tone_with_two_phases_fail fail the wrong records;
+       test_pattern_at_fs2_against_a_residual_of_the_other_sign and
+       test_unequal_terms_at_fs4_in_both_orders assert the known residual and pattern. The
+       tone records of finding 17 carry every tone at three phases.
    * - 16
      - In reset all 20 CCs hang on X while the reset switch closes the summer's loop, a case
        that pm did not cover.
@@ -191,8 +191,9 @@ Second review
 Review of the landed benches
 ----------------------------
 
-The landed benches and measurement code were read and tried on constructed records. Findings 17
-to 19 and 22 to 28 of that review are taken with later work and are not entered here yet.
+The landed benches and measurement code were read and tried on constructed records, and a later
+reading of the plan's changes added findings 25 to 28 with a sample-level model of the rotation.
+Findings 22 to 24, 26 and 27 are taken with later work and are not entered here yet.
 
 .. list-table::
    :header-rows: 1
@@ -203,27 +204,107 @@ to 19 and 22 to 28 of that review are taken with later work and are not entered 
      - Severity
      - Fix
      - Test or run
+   * - 17
+     - fs/8, 3fs/8 and 7fs/8 were read at one tone phase. An error in one rotating CC puts
+       L e^(j phi) + M e^(-j phi) into the tone's bin, so one phase can read tens of dB high
+       (55.9 dB against a worst of 38.2 dB for one CC 20 % large).
+     - high
+     - Every tone runs at 0, 90 and 180 degrees (odd multiples of fs/8 alone at 0 and 90), 24
+       reads a segment after seven samples of settling, in records that carry at most one odd
+       and one even multiple of fs/8 (benches/tone_record.inc). ``measure.post record`` solves
+       the bin of each segment for L, M and the fixed pattern s, with the tone's phase measured
+       from the sampled input, and takes the rejection against |L| + |M| + |s|.
+     - tests/test_record.py: test_cap_scan_reads_the_worst_phase_and_frame puts each of the 20
+       CCs at +10 % and -10 % on its rotation slot (measure/rotation.py, checked against the RTL
+       and the summer by test_model_follows_the_rtl_and_the_summer) in every record type and
+       at every frame offset, and holds the figure within 0.05 dB of the model's worst over
+       phase and frame (largest gap 0.009 dB). The 'best phase' mutation fails seven tests.
+       rej_fast, rej_fs2_fast and rej_harmonics_fast run in CI at every corner.
+   * - 18
+     - At fs/4 the old three-phase formula was 3 dB optimistic for unequal L and M in
+       quadrature, and the 'best phase' and 'no 90 degree run' mutations passed every test.
+     - high
+     - The solution of finding 17.
+     - tests/test_record.py: test_unequal_terms_at_fs4_in_both_orders. The mutations 'best
+       phase in place of worst' and 'one phase dropped' each fail tests (7 and 15), run once on
+       a copy of measure/.
+   * - 19
+     - The tones post checked only the sampled amplitude in the aliased bin, so a 7fs/8 tone
+       drawn at fs/8 passed.
+     - medium
+     - The continuous stimulus of each segment is fitted to its named tones between the
+       samples, and the record fails if it misses them by more than 2 % of the amplitude.
+     - tests/test_record.py: test_swapped_harmonic_fails; the 'no frequency check' mutation
+       fails it.
    * - 20
      - dc_gain read the slow pair only when the record held a slow segment, so a record cut
        before the slow segments printed one fast gain and passed.
      - medium
-     - Both modes are required; a record without the slow segments fails.
-     - tests/test_measure.py: test_dc_gain_of_one_mode_fails with a one-mode record and a
-       two-mode record cut on a line boundary before the slow segments.
+     - Both modes are required. The dc_gain bench now runs a slow power-up, two slow levels, a
+       slow-to-fast change and two fast levels in one transient (``measure.events``).
+     - tests/test_events.py: test_record_cut_before_the_fast_levels_fails.
    * - 21
      - mode_change took its settled output three reads after the eight it checks, with a DC
        input, so a stale tap could not show and a slow tail read low.
      - medium
-     - The input steps by 1 V before each event's reads: in powerup_slow between samples 4 and 5,
-       so a sample taken while the bias starts up shows if it stays in a tap, and in mode_change
-       between the last slow sample and the first fast one, down to vref - 0.5 V, so a slow-mode
-       sample left in a tap shows. Stepping up to vref + 0.5 V stops the transient at ss_cold
-       (signoff/pending, cause not traced). The input is flat through each event's reads, and each checked read is held to the
-       mean of the event's last three. A tail much slower than the run is still seen only in
-       part (a 5 mV tail of 50 us reads about 0.8 mV); the bias bench holds the bias to 5 us
-       after the ramp. An earlier version fitted a gain and an offset to both events' last reads,
-       which with one level an event came to the same reference, and its second step fell 33 ns
-       before the last slow read and kicked vref by 0.9 mV.
-     - tests/test_measure.py: an error on reads 5 to 8, a stale tap of the old level in the first
-       fast reads (125 mV), a power-up alone, and an input that is not stepped before an event or
-       that moves through its reads, each of which fails.
+     - The input steps before each event's reads: by 1 V between samples 4 and 5 of the slow
+       power-up, so a sample taken while the bias starts up shows if it stays in a tap, and
+       down by 0.5 V to vref - 1 V between the last slow sample and the first fast one. The
+       input is flat through each event's reads, and each of the first eight valid reads is
+       held to the mean of the level's last three. Stepping up to vref + 0.5 V at the change
+       stops the transient at ss_cold (signoff/pending, cause not traced). A tail much slower
+       than the run is still seen only in part; the bias bench holds the bias to 5 us after the
+       ramp.
+     - tests/test_events.py: an error on reads 5 to 8, a stale tap of the old level in the
+       first fast reads, and a skipped read, an early valid, an unstepped event, an input that
+       moves through the reads and a short event, each of which fails. dc_gain runs in CI at
+       every corner.
+   * - 25
+     - A draft record put fs/8, fs/4, 3fs/8 and fs/2 together at one phase, so samples 2 and 6
+       of every eight were zero and one CC never held the tone, and fs/8 and 3fs/8 traded
+       energy through the rotation.
+     - high
+     - At most one odd and one even multiple of fs/8 a record: fs/8 with fs/4 (rej_fast,
+       rej_slow), fs/2 with 7fs/8 (rej_fs2_fast), fs/2 alone (rej_fs2_slow), 3fs/8 with 3fs/4
+       (rej_harmonics_fast), 5fs/8 alone (rej_5fs8_fast). Each record stays inside
+       vref +/- 1.0 V.
+     - tests/test_record.py: the CC scan of finding 17 over every record type;
+       test_two_odd_tones_fail, test_two_even_tones_fail and
+       test_stimulus_outside_the_input_range_fails.
+   * - 28
+     - Eight reads cover the three positions of the 12-sample frame unevenly, so the figure
+       moved with the record's start (43.6 to 45.8 dB for one x(n-2) CC 10 % large).
+     - low
+     - 24 reads a segment (12 for fs/2 alone). For that case measure/rotation.py gives 47.64 dB
+       as the worst in the tone's own bin, and 44.12 to 45.49 dB with eight reads, where the
+       images at the tone +/- fs/3 leak into the tone's bin. A 24-read record puts them in bins
+       of their own, and the rows are taken in the tone's bin.
+     - tests/test_record.py: the CC scan of finding 17 at every frame offset.
+
+Review of the drawn core, the logic's current and the run table
+---------------------------------------------------------------
+
+Findings 29, 30, 32 and 33 come with the drawn core, the model and the logic, and are not entered
+here yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 31
+     - At the landed cost the locked rows alone came to about 60,000 CPU s, 125 minutes on eight
+       perfectly packed cores, before the project's rows.
+     - high
+     - The mismatch row reads the tap-weight bench, a block run, in place of nine channel runs.
+       The fast tone records run under the trapezoidal method, chosen against a tight gear
+       reference of the function bench. rej_fs2_fast carries two records after one power-up,
+       and the dc_gain run carries the slow power-up and the mode change. The slow-mode tone
+       records and the 5fs/8 record still do not fit and run with ``make long``, their rows
+       pending with the slow rows' figures at every corner and 5fs/8's at tt.
+     - doc/simulation-cost.md: the batch of every record at tt beside the function bench, the
+       method comparison and the run table; CI timed on a clean clone (README).

@@ -20,9 +20,6 @@ from .waves import RecordError, at, crossings, load
 COLUMNS = ["stimulus", "vref", "vout", "valid", "sample", "segment"]
 TICK = 1 / 32e6
 TAPS = 8
-SLOW_SAMPLE = 32 * TICK
-CHECKED = 8   # valid reads held to the settled output after an event
-SETTLED = 3   # last reads of an event that give its settled output
 
 # Switch gates whose opening samples vin in phase A, as the harmonic bench writes them: vdd, the
 # nmos gate lines, then the pmos gate lines in the same order.
@@ -43,8 +40,10 @@ def sampling_instants(path, waves):
 class Run:
     """The input samples and the output reads of one channel run."""
 
-    def __init__(self, path):
-        waves = load(path, COLUMNS)
+    def __init__(self, path, waves=None):
+        if waves is None:
+            waves = load(path, COLUMNS)
+        self.waves = waves
         time = waves["time"]
         self.instants = sampling_instants(path, waves)
         self.inputs = at(time, waves["stimulus"], self.instants)
@@ -74,9 +73,9 @@ class Run:
             raise RecordError(f"segment {segment} has no settled read")
         return self.newest[chosen[-1]] - start - count + 1
 
-    def record(self, segment, count, offset=None):
-        """`count` consecutive settled reads of the segment with their inputs: the last ones, or
-        those whose newest samples start `offset` samples into the segment."""
+    def window(self, segment, count, offset=None):
+        """Indices of `count` consecutive settled reads of the segment: the last ones, or those
+        whose newest samples start `offset` samples into the segment."""
         chosen, start = self.settled(segment)
         if offset is not None:
             chosen = [index for index in chosen if self.newest[index] - start >= offset][:count]
@@ -86,24 +85,37 @@ class Run:
         if np.any(np.diff(self.newest[chosen]) != 1):
             raise RecordError(f"segment {segment}: the reads skip or repeat a sample")
         first = self.newest[chosen[0]]
-        inputs = self.inputs[first:first + count]
-        if inputs.size < count or np.any(self.segments[first:first + count] != segment):
+        if first + count > self.inputs.size or np.any(self.segments[first:first + count] != segment):
             raise RecordError(f"segment {segment} has too few input samples")
-        return inputs, self.outputs[chosen], self.vref[chosen]
+        return chosen
+
+    def record(self, segment, count, offset=None):
+        """The reads of window() with their input samples and vref."""
+        chosen = self.window(segment, count, offset)
+        first = self.newest[chosen[0]]
+        return self.inputs[first:first + count], self.outputs[chosen], self.vref[chosen]
+
+    def span(self, segment):
+        """Indices of the waveform points of the segment: the unbroken run of its marker around
+        its sampling instants."""
+        where = np.nonzero(self.segments == segment)[0]
+        if where.size == 0:
+            raise RecordError(f"segment {segment} is not in the record")
+        time = self.waves["time"]
+        outside = np.rint(self.waves["segment"]) != segment
+        first = np.searchsorted(time, self.instants[where[0]])
+        last = np.searchsorted(time, self.instants[where[-1]])
+        before = np.nonzero(outside[:first])[0]
+        after = np.nonzero(outside[last:])[0]
+        start = before[-1] + 1 if before.size else 0
+        stop = last + after[0] if after.size else time.size
+        return np.arange(start, stop)
 
 
 def check_amplitude(path, sampled, expected):
     """The stimulus must reach the samples at its nominal amplitude, within 2%."""
     if abs(sampled - expected) > 0.02 * expected:
         raise RecordError(f"{path}: sampled input amplitude {sampled:.4f} V, expected {expected} V")
-
-
-def tone_gain(run, tones):
-    """Gain between the DC level before the tone (segment 1) and the mean of the tone records."""
-    x1, y1, _ = run.record(1, 2)
-    tone_mean_in = np.mean([tone[0].mean() for tone in tones])
-    tone_mean_out = np.mean([tone[1].mean() for tone in tones])
-    return spectrum.dc_gain((x1.mean(), tone_mean_in), (y1.mean(), tone_mean_out))
 
 
 def alias_bin(cycles, length):
@@ -118,12 +130,6 @@ def tone_label(cycles, length):
     return f"{ratio.numerator if ratio.numerator > 1 else ''}fs{ratio.denominator}"
 
 
-def level_gain(run, first=1, second=2, count=2):
-    x1, y1, _ = run.record(first, count)
-    x2, y2, _ = run.record(second, count)
-    return spectrum.dc_gain((x1.mean(), x2.mean()), (y1.mean(), y2.mean()))
-
-
 def function(args):
     for path in args.waves:
         run = Run(path)
@@ -133,71 +139,188 @@ def function(args):
         print(f"ripple_rejection_db = {spectrum.worst_rejection_db(gain, inputs, outputs, [2, 6]):.3f}")
 
 
-def dc_gain(args):
-    """Segments 1 and 2 hold the two levels in fast mode, 3 and 4 in slow mode. Both modes must be
-    in the record, so that a run cut before the slow segments fails."""
+# TONE RECORDS
+# Segment 1 holds a DC level, and segments 3, 4 and 5 hold the tones at three phases (3 and 4 only
+# for odd multiples of fs/8 alone). A second pair of tones may follow in segments 6, 7 and 8. The tone's bin reads L e^(j phi) + M e^(-j phi) + s, and the
+# rejection is taken against |L| + |M| + |s|, the worst over tone phase and rotation frame.
+FIRST_TONE_SEGMENT = 3
+SEGMENT_STEP = 4          # samples between segments' reads, keeps M and s in the same frame phase
+INPUT_RANGE = 1.0         # volts about vref
+RANGE_MARGIN = 5e-3       # for vref's ripple at the pin
+FIT_ERROR = 0.02          # of the tone amplitude, stimulus against its named tones
+POINTS_PER_PERIOD = 6     # stimulus points a period of the fastest tone, at least
+SEPARATION = 0.3          # least singular value of the phase solve, for a unit tone
+
+
+class Tone:
+    """A tone of `cycles` periods in a record of `reads` samples."""
+
+    def __init__(self, cycles, reads):
+        if reads % 12:
+            raise RecordError(f"{reads} reads do not cover whole rotation frames of 12 samples")
+        if not 0 < cycles < reads or (8 * cycles) % reads:
+            raise RecordError(f"{cycles} cycles in {reads} reads is no multiple of fs/8 below fs")
+        self.cycles = cycles
+        self.multiple = 8 * cycles // reads
+        self.even = self.multiple % 2 == 0
+        self.nyquist = 2 * cycles == reads
+        self.bin = alias_bin(cycles, reads)
+        self.label = tone_label(cycles, reads)
+        if not self.even and reads % 24:
+            raise RecordError(f"an odd multiple of fs/8 needs a multiple of 24 reads, not {reads}")
+
+
+def read_tones(cycles, reads):
+    tones = [Tone(count, reads) for count in cycles]
+    for parity in (False, True):
+        same = [tone.label for tone in tones if tone.even == parity]
+        if len(same) > 1:
+            raise RecordError(f"tones {', '.join(same)} share a parity, so the rotation mixes them")
+    return tones
+
+
+def level_reads(run, segment):
+    """Inputs and outputs of the DC level: the last whole frames of its settled reads, or every
+    settled read when it has fewer than a frame."""
+    chosen, _ = run.settled(segment)
+    count = len(chosen) - len(chosen) % 12 if len(chosen) >= 12 else len(chosen)
+    if count < 2:
+        raise RecordError(f"segment {segment} has {len(chosen)} settled reads, 2 needed")
+    inputs, outputs, _ = run.record(segment, count)
+    return inputs.mean(), outputs.mean()
+
+
+def stimulus_fit(run, segment, frequencies, reference):
+    """Least-squares fit of the continuous stimulus over the segment to a level and tones of the
+    given frequencies, with time taken from `reference`. Returns each tone's complex amplitude,
+    the largest misfit and the largest excursion from vref."""
+    points = run.span(segment)
+    time = run.waves["time"][points] - reference
+    stimulus = run.waves["stimulus"][points]
+    vref = np.median(run.waves["vref"][points])
+    duration = time[-1] - time[0]
+    if points.size < POINTS_PER_PERIOD * duration * max(frequencies):
+        raise RecordError(f"segment {segment}: {points.size} stimulus points are too few to "
+                          "check its tones between the samples")
+    columns = [np.ones_like(time)]
+    for frequency in frequencies:
+        angle = 2 * np.pi * frequency * time
+        columns += [np.cos(angle), np.sin(angle)]
+    matrix = np.stack(columns, axis=1)
+    solution, *_ = np.linalg.lstsq(matrix, stimulus, rcond=None)
+    misfit = np.abs(stimulus - matrix @ solution).max()
+    amplitudes = [solution[1 + 2 * index] - 1j * solution[2 + 2 * index] for index in range(len(frequencies))]
+    return amplitudes, misfit, np.abs(stimulus - vref).max()
+
+
+def solve_tone(tone, inputs, outputs, quadratures):
+    """The tone's amplitude, then |L| + |M| and |s| per unit of it.
+
+    Off fs/2 each segment gives Y = l X + m conj(X) + s, with s for even multiples only. At fs/2
+    the bins are real, so the input's quadrature Q is taken from the stimulus fit and
+    Y = Re(c) X + Im(c) Q + s, where |c| is the worst tone residual."""
+    size = np.mean([abs(complex(x, q)) if tone.nyquist else abs(x)
+                    for x, q in zip(inputs, quadratures)])
+    rows, values = [], []
+    for x, y, q in zip(inputs, outputs, quadratures):
+        x, y = complex(x) / size, complex(y) / size
+        if tone.nyquist:
+            rows.append([x.real, q / size, 1.0])
+            values.append(y.real)
+            continue
+        pattern = ([1.0, 0.0], [0.0, 1.0]) if tone.even else ([], [])
+        rows.append([x.real, -x.imag, x.real, x.imag] + pattern[0])
+        rows.append([x.imag, x.real, -x.imag, x.real] + pattern[1])
+        values += [y.real, y.imag]
+    matrix = np.array(rows)
+    if matrix.shape[0] < matrix.shape[1]:
+        raise RecordError(f"{tone.label}: {len(inputs)} tone phases cannot separate its residual terms")
+    separation = np.linalg.svd(matrix, compute_uv=False).min()
+    if separation < SEPARATION:
+        raise RecordError(f"{tone.label}: the tone phases do not separate its residual terms "
+                          f"(singular value {separation:.3f})")
+    solution, *_ = np.linalg.lstsq(matrix, np.array(values), rcond=None)
+    if tone.nyquist:
+        return size, abs(complex(solution[0], solution[1])), abs(solution[2])
+    direct = abs(complex(solution[0], solution[1]))
+    mirrored = abs(complex(solution[2], solution[3]))
+    pattern = abs(complex(solution[4], solution[5])) if tone.even else 0.0
+    return size, direct + mirrored, pattern
+
+
+def record_figures(run, reads, cycles, amplitude, phases=3, plain=None, name="record",
+                   first=FIRST_TONE_SEGMENT):
+    """Figures of a tone record as (name, value) pairs, in the order they print."""
+    tones = read_tones(cycles, reads)
+    if plain is not None and plain not in cycles:
+        raise RecordError(f"--plain {plain} is not one of the tones {cycles}")
+    if phases < 2:
+        raise RecordError(f"{phases} tone phases cannot separate a rotating residual")
+    for tone in tones:
+        if tone.even and phases < 3:
+            raise RecordError(f"{tone.label} is an even multiple of fs/8 and needs three tone phases, not {phases}")
+    segments = range(first, first + phases)
+
+    # reads at one offset into every segment
+    offset = min(run.last_offset(segment, reads) for segment in segments)
+    windows = [run.window(segment, reads, offset) for segment in segments]
+    firsts = np.array([run.newest[window[0]] for window in windows])
+    if np.any(np.diff(firsts) % SEGMENT_STEP):
+        raise RecordError(f"{name}: tone segments' reads start {np.diff(firsts).tolist()} samples apart, "
+                          f"not multiples of {SEGMENT_STEP}")
+    frequencies = [tone.cycles / (reads * np.median(np.diff(run.instants))) for tone in tones]
+
+    # stimulus between the samples
+    inputs, outputs, fits = [], [], []
+    for segment, window, first in zip(segments, windows, firsts):
+        inputs.append(run.inputs[first:first + reads])
+        outputs.append(run.outputs[window])
+        fitted, misfit, excursion = stimulus_fit(run, segment, frequencies, run.instants[first])
+        if misfit > FIT_ERROR * amplitude:
+            raise RecordError(f"{name}: segment {segment}'s stimulus is {1e3 * misfit:.1f} mV off the "
+                              f"tones {', '.join(tone.label for tone in tones)}")
+        if excursion > INPUT_RANGE + RANGE_MARGIN:
+            raise RecordError(f"{name}: segment {segment}'s stimulus reaches {excursion:.3f} V from vref")
+        fits.append(fitted)
+
+    # DC gain against the level of segment 1
+    level_in, level_out = level_reads(run, 1)
+    tone_in = np.mean([values.mean() for values in inputs])
+    tone_out = np.mean([values.mean() for values in outputs])
+    gain = spectrum.dc_gain((level_in, tone_in), (level_out, tone_out))
+
+    figures = [("gain_db", spectrum.db(gain))]
+    for index, tone in enumerate(tones):
+        sampled = [spectrum.bin_value(values, tone.bin) for values in inputs]
+        read = [spectrum.bin_value(values, tone.bin) for values in outputs]
+        for segment, value, fitted in zip(segments, sampled, fits):
+            size = abs(fitted[index]) if tone.nyquist else abs(value)
+            if tone.nyquist and abs(value - fitted[index].real) > FIT_ERROR * amplitude:
+                raise RecordError(f"{name}: segment {segment}'s samples of {tone.label} miss its stimulus")
+            check_amplitude(f"{name} segment {segment} {tone.label}", size, amplitude)
+        quadratures = [fitted[index].imag for fitted in fits]
+        size, residual, pattern = solve_tone(tone, sampled, read, quadratures)
+        rejection = spectrum.rejection_db(gain, size, size * (residual + pattern))
+        figures.append((f"input_amplitude_{tone.label}_v", size))
+        figures.append((f"tone_residual_{tone.label}_uv", 1e6 * size * residual))
+        if tone.even:
+            figures.append((f"fixed_pattern_{tone.label}_uv", 1e6 * size * pattern))
+        figures.append((f"rejection_{tone.label}_db", rejection))
+        if tone.cycles == plain:
+            figures.append(("rejection_db", rejection))
+    return figures
+
+
+FORMATS = {"gain_db": ".4f", "_v": ".5f", "_uv": ".2f", "_db": ".3f"}
+
+
+def record(args):
     for path in args.waves:
-        run = Run(path)
-        gains = [level_gain(run, first, second) for first, second in ((1, 2), (3, 4))]
-        for gain in gains:
-            print(f"gain_db = {spectrum.db(gain):.4f}")
-
-
-def rejection(args):
-    for path in args.waves:
-        run = Run(path)
-        # Tones at fs/2 and fs/4 run at 0, 90 and 180 degrees (segments 3 to 5), so that a fixed
-        # pattern of the switch sequence is told from the tone's residual; other tones run once.
-        nyquist = 2 * args.cycles == args.length
-        phased = nyquist or 4 * args.cycles == args.length
-        phases = (3, 4, 5) if phased else (3,)
-        # Every phase is read at the same offset into its segment, because at fs/2 a record that
-        # starts one sample later turns the tone by 180 degrees.
-        offset = min(run.last_offset(segment, args.length) for segment in phases) if phased else None
-        tones = [run.record(segment, args.length, offset) for segment in phases]
-
-        gain = tone_gain(run, tones)
-
-        if phased:
-            inputs = [spectrum.bin_value(tone[0], args.cycles) for tone in tones]
-            outputs = [spectrum.bin_value(tone[1], args.cycles) for tone in tones]
-            input_amplitude, _ = spectrum.tone_and_pattern(inputs, nyquist)
-            residual, pattern = spectrum.tone_and_pattern(outputs, nyquist)
-        else:
-            input_amplitude = spectrum.amplitude(tones[0][0], args.cycles)
-            residual, pattern = spectrum.amplitude(tones[0][1], args.cycles), 0.0
-        check_amplitude(path, input_amplitude, args.amplitude)
-        print(f"gain_db = {spectrum.db(gain):.4f}")
-        print(f"input_amplitude_v = {input_amplitude:.5f}")
-        if phased:
-            print(f"tone_residual_uv = {1e6 * residual:.2f}")
-            print(f"fixed_pattern_uv = {1e6 * pattern:.2f}")
-        print(f"rejection_db = {spectrum.rejection_db(gain, input_amplitude, residual + pattern):.3f}")
-
-
-def tones(args):
-    """Several tones in one segment of a record, each in a bin of its own, against one DC gain."""
-    bins = [alias_bin(cycles, args.length) for cycles in args.cycles]
-    if len(set(bins)) < len(bins) or 0 in bins:
-        raise RecordError(f"tones of {args.cycles} cycles in {args.length} samples share a bin")
-    # one run cannot tell a tone at fs/2 or fs/4 from a fixed pattern; `rejection` runs three phases
-    if any(4 * index == args.length or 2 * index == args.length for index in bins):
-        raise RecordError(f"tones of {args.cycles} cycles in {args.length} samples need three phases")
-    for path in args.waves:
-        run = Run(path)
-        record = run.record(args.segment, args.length)
-        inputs, outputs, _ = record
-        gain = tone_gain(run, [record])
-        figures = []
-        for cycles, index in zip(args.cycles, bins):
-            sampled = spectrum.amplitude(inputs, index)
-            check_amplitude(path, sampled, args.amplitude)
-            residual = spectrum.amplitude(outputs, index)
-            figures.append((tone_label(cycles, args.length), sampled, residual))
-        print(f"gain_db = {spectrum.db(gain):.4f}")
-        for label, sampled, residual in figures:
-            print(f"input_amplitude_{label}_v = {sampled:.5f}")
-            print(f"rejection_{label}_db = {spectrum.rejection_db(gain, sampled, residual):.3f}")
+        figures = record_figures(Run(path), args.reads, args.tones, args.amplitude, args.phases,
+                                 args.plain, path, args.first)
+        for name, value in figures:
+            style = next(style for suffix, style in FORMATS.items() if name.endswith(suffix))
+            print(f"{name} = {value:{style}}")
 
 
 def sampling_skew(path):
@@ -243,46 +366,6 @@ def offset(args):
         print(f"offset_mv = {1000 * np.mean(outputs - vref):.3f}")
 
 
-def mode_change(args):
-    """Error of the first valid reads after each event (power-up, mode change) against the
-    event's settled output, the mean of its last reads.
-
-    The deck holds the input flat through each event's reads and steps it before them, so a
-    sample left from before the step shows in the checked reads."""
-    for path in args.waves:
-        run = Run(path)
-        breaks = np.nonzero(np.diff(run.reads) > 2 * SLOW_SAMPLE)[0] + 1
-        groups = np.split(np.arange(run.reads.size), breaks)
-        if len(groups) != args.events:
-            raise RecordError(f"{path}: {len(groups)} runs of valid reads, {args.events} expected")
-        if np.any(run.newest < TAPS - 1):
-            raise RecordError(f"{path}: a valid read comes before the eighth sample")
-        taps = np.array([run.inputs[newest - TAPS + 1:newest + 1].mean() for newest in run.newest])
-
-        earlier = 0
-        for group in groups:
-            if group.size < CHECKED + SETTLED:
-                raise RecordError(f"{path}: {group.size} valid reads after an event, "
-                                  f"{CHECKED + SETTLED} needed")
-            intervals = np.diff(run.reads[group])
-            if np.any(np.abs(intervals - np.median(intervals)) > 0.1 * np.median(intervals)):
-                raise RecordError(f"{path}: valid skips a sample within a run of reads")
-            checked, late = group[:CHECKED], group[-SETTLED:]
-            level = taps[late].mean()
-            if np.abs(taps[group] - level).max() > 1e-3:
-                raise RecordError(f"{path}: the input moves within the reads of an event")
-            before = run.inputs[earlier:run.newest[group[0]] - TAPS + 1]
-            if before.size == 0 or np.abs(before - level).max() < 0.1:
-                raise RecordError(f"{path}: the input is not stepped before an event's reads")
-            earlier = run.newest[group[-1]] + 1
-
-            settled = (run.outputs[late] - run.vref[late]).mean()
-            error = run.outputs[checked] - run.vref[checked] - settled
-            print(f"first_valid_us = {1e6 * run.reads[group[0]]:.3f}")
-            print(f"valid_error_mv = {1000 * np.abs(error).max():.3f}")
-            print(f"settled_output_mv = {1000 * settled:.3f}")
-
-
 def instants(args):
     """Spread of the sampling instants against the tick grid: the latest minus the earliest offset
     of an instant from its grid point, with the grid placed on the first instant."""
@@ -322,25 +405,22 @@ def thd(args):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     commands = parser.add_subparsers(dest="command", required=True)
-    for name, handler in [("function", function), ("dc_gain", dc_gain), ("rejection", rejection),
-                          ("tones", tones), ("skew", skew), ("thd", thd), ("offset", offset),
-                          ("mode_change", mode_change), ("stats", stats), ("instants", instants)]:
+    for name, handler in [("function", function), ("record", record),
+                          ("skew", skew), ("thd", thd), ("offset", offset),
+                          ("stats", stats), ("instants", instants)]:
         command = commands.add_parser(name)
         command.add_argument("waves", nargs="*" if name == "stats" else "+",
                              help="wrdata records, relative to $SIGNOFF_DIR")
         command.set_defaults(handler=handler)
-        if name == "rejection":
-            command.add_argument("--cycles", type=int, required=True, help="tone cycles in the record")
-            command.add_argument("--length", type=int, default=16)
-            command.add_argument("--amplitude", type=float, required=True, help="tone peak, volts")
-        if name == "tones":
-            command.add_argument("--cycles", type=int, nargs="+", required=True,
-                                 help="cycles of each tone in the record")
-            command.add_argument("--length", type=int, default=16)
+        if name == "record":
+            command.add_argument("--reads", type=int, default=24, help="reads of each tone segment")
+            command.add_argument("--tones", type=int, nargs="+", required=True,
+                                 help="cycles of each tone in the reads")
             command.add_argument("--amplitude", type=float, required=True, help="peak of each tone, volts")
-            command.add_argument("--segment", type=int, default=3, help="segment marker of the tones")
-        if name == "mode_change":
-            command.add_argument("--events", type=int, required=True, help="power-ups and mode changes")
+            command.add_argument("--phases", type=int, default=3, help="tone segments, from marker 3")
+            command.add_argument("--first", type=int, default=FIRST_TONE_SEGMENT,
+                                 help="marker of the first tone segment")
+            command.add_argument("--plain", type=int, help="cycles of the tone also printed as rejection_db")
         if name == "thd":
             command.add_argument("--cycles", type=int, default=1)
             command.add_argument("--length", type=int, default=64)

@@ -56,22 +56,6 @@ def worst_rejection_db(gain, inputs, outputs, bins, floor=0.01):
     return min(figures)
 
 
-def tone_and_pattern(values, nyquist):
-    """Tone residual L and fixed pattern s from one bin at tone phases 0, 90 and 180 degrees.
-
-    A pattern of the switch sequence (Cf ping-pong, tap rotation) is the same in every run, while
-    the tone's residual turns with the tone: v0 = L + s, v90 = jL + s, v180 = -L + s. At the
-    Nyquist bin only the projection of L on the sampling phase is seen, so L is taken from the
-    0/180 difference and the 90 degree run together."""
-    first, quarter, half = values
-    pattern = (first + half) / 2
-    if nyquist:
-        tone = math.hypot((first - half) / 2, quarter - pattern)
-    else:
-        tone = max(abs((first - half) / 2), abs(quarter - pattern))
-    return tone, abs(pattern)
-
-
 def thd_dbc(samples, cycles=1):
     """THD of a coherent record, every harmonic up to the Nyquist bin."""
     samples = np.asarray(samples, dtype=float)

@@ -13,6 +13,9 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from measure import rotation  # noqa: E402
+
 TICK = 1 / 32e6
 TICKS = 8
 VREF = 1.65
@@ -116,6 +119,110 @@ def sampling_edges(folder, name, falls, rises=None, samples=20):
             handle.write(" ".join(f"{time:.15e} {value:.9e}" for value in row) + "\n")
 
 
+# TONE RECORDS IN MEMORY
+# A tone record as its deck draws it: a DC level at vref - 0.5 V (segment 1), then each tone phase
+# as a segment of seven filling samples and the reads, followed by one guard sample marked 0 that
+# keeps the segment's stimulus. vout comes from a channel function of the input samples, which
+# may be the rotation model, so that each cap's error sits on its own rotation slot.
+RECORDS = {   # reads, tones in cycles per reads, tone phases
+    "fs8_fs4": (24, (3, 6), 3),
+    "fs2_7fs8": (24, (12, 21), 3),
+    "fs2": (12, (6,), 3),
+    "3fs8_3fs4": (24, (9, 18), 3),
+    "5fs8": (24, (15,), 2),
+}
+PHASES = (30.0, 120.0, 210.0)   # degrees at the segment's start, sine reference, as the decks draw them
+LEVEL_SAMPLES = 19              # seven to fill the taps and a frame of reads
+
+
+def tone_segments(reads, cycles, phases, amplitude=0.5, sizes=None, drawn=None, angles=PHASES,
+                  level=VREF, guard=1):
+    """(marker, samples, stimulus) of a tone record. `sizes` gives each tone's amplitude in place
+    of `amplitude`, `drawn` the cycles actually drawn in place of `cycles`, `angles` the tone
+    phases in degrees, `level` the tones' centre and `guard` the samples after each segment."""
+    sizes = sizes or [amplitude] * len(cycles)
+    drawn = drawn or cycles
+    segments = [(1, LEVEL_SAMPLES, lambda t: np.full_like(t, VREF - 0.5))]
+    start = LEVEL_SAMPLES
+    for index in range(phases):
+        begin = start * TICKS * TICK
+        angle = math.radians(angles[index])
+
+        def stimulus(t, begin=begin, angle=angle):
+            total = np.full_like(t, level)
+            for count, size in zip(drawn, sizes):
+                frequency = count / (reads * TICKS * TICK)
+                total += size * np.sin(2 * np.pi * frequency * (t - begin) + angle)
+            return total
+
+        segments += [(3 + index, reads + 7, stimulus), (0, guard, stimulus)]
+        start += reads + 7 + guard
+    return segments
+
+
+def moving_average(x):
+    return np.convolve(x, np.ones(8) / 8)[:x.size]
+
+
+def rotation_channel(weights, frame=0):
+    """y - vref of every sample through the rotation model, with the record's first sample at
+    counter value `frame` and vref before it."""
+    return lambda x: rotation.output(weights, np.concatenate([np.zeros(7), x]), (frame - 7) % 12)
+
+
+def waves(segments, channel=moving_average, residual=None, gap=()):
+    """The columns of post.COLUMNS, with 'time', as arrays. `channel` maps the input samples less
+    vref to the outputs less vref; `residual(markers, n)` adds to the outputs."""
+    markers = np.concatenate([np.full(count, marker) for marker, count, _ in segments])
+    samples = markers.size
+    n = np.arange(samples)
+    instants = (n * TICKS + 2) * TICK
+    ticks = np.arange(samples * TICKS)
+    time = np.stack([ticks * TICK + 1e-12, (ticks + 1) * TICK - 1e-12], axis=1).ravel()
+    owner = np.repeat(n, 2 * TICKS)
+
+    stimulus = np.empty_like(time)
+    inputs = np.empty(samples)
+    first = 0
+    for marker, count, function in segments:
+        rows = (owner >= first) & (owner < first + count)
+        stimulus[rows] = function(time[rows])
+        inputs[first:first + count] = function(instants[first:first + count])
+        first += count
+
+    following = VREF + channel(inputs - VREF)
+    if residual is not None:
+        following = following + residual(markers, n)
+    tick = ticks % TICKS
+    sample = ticks // TICKS
+    valid = (tick < 3) & (sample > 0) & ~np.isin(sample, list(gap))
+    vout = np.where(valid, following[np.maximum(sample - 1, 0)], VREF + 0.3)
+    columns = {
+        "time": time,
+        "stimulus": stimulus,
+        "vref": np.full_like(time, VREF),
+        "vout": np.repeat(vout, 2),
+        "valid": np.repeat(np.where(valid, VDDD, 0.0), 2),
+        "sample": np.repeat(np.where(tick < 2, VDDD, 0.0), 2),
+        "segment": np.repeat(markers[sample].astype(float), 2),
+    }
+    return columns
+
+
+def cut(columns, seconds):
+    """The record up to `seconds`, as a run stopped early leaves it."""
+    keep = columns["time"] < seconds
+    return {name: values[keep] for name, values in columns.items()}
+
+
+def write_waves(folder, name, columns):
+    names = ["stimulus", "vref", "vout", "valid", "sample", "segment"]
+    with open(Path(folder) / name, "w") as handle:
+        for row in range(columns["time"].size):
+            time = columns["time"][row]
+            handle.write(" ".join(f"{time:.9e} {columns[key][row]:.9e}" for key in names) + "\n")
+
+
 def tone(amplitude, cycles_in_16, phase=0.0, level=VREF):
     frequency = cycles_in_16 / (16 * TICKS * TICK)
     return lambda t: level + amplitude * math.sin(2 * math.pi * frequency * (t - 2 * TICK) + phase)
@@ -127,7 +234,6 @@ def level(value):
 
 def write_all(folder):
     folder = Path(folder)
-    dc = [(1, 10, level(VREF - 1.0)), (2, 10, level(VREF + 1.0))]
     before_tone = [(1, 10, level(VREF - 0.5))]
 
     # fs/8 tone, 1.0 Vpp, with a residual 46 dB under the DC gain of 0.98
@@ -135,96 +241,11 @@ def write_all(folder):
     record(folder, "notch_fs8.txt", before_tone + [(3, 24, tone(0.5, 2))], gain=0.98,
            residual=lambda s, n: (s == 3) * 0.98 * 0.5 * 10 ** (-depth / 20) * math.cos(2 * math.pi * n / 8))
 
-    # fs/2 at 30, 120 and 210 degrees: residual 43 dB in phase and 50 dB in quadrature, and a
-    # fixed pattern 55 dB down that every run carries
-    phases = {3: 30, 4: 120, 5: 210}
-    def nyquist(s, n):
-        if s < 3:
-            return 0.0
-        phase = math.radians(phases[s])
-        return 0.5 * (-1) ** n * (10 ** (-43 / 20) * math.sin(phase) + 10 ** (-50 / 20) * math.cos(phase)
-                                  + 10 ** (-55 / 20))
-    record(folder, "nyquist_three_phase.txt", before_tone + [(s, 24, tone(0.5, 8, math.radians(phases[s])))
-                                                             for s in (3, 4, 5)], residual=nyquist)
-    record(folder, "nyquist_one_phase.txt", before_tone + [(3, 24, tone(0.5, 8, math.radians(30)))],
-           residual=nyquist)
-
-    # fs/4 at 30, 120 and 210 degrees: residual 47 dB down turning with the tone, and a fixed
-    # pattern of the tap rotation 52 dB down
-    def quarter(s, n):
-        if s < 3:
-            return 0.0
-        phase = math.radians(phases[s])
-        return 0.5 * (10 ** (-47 / 20) * math.sin(2 * math.pi * n / 4 + phase + 0.4)
-                      + 10 ** (-52 / 20) * math.cos(2 * math.pi * n / 4 + 1.1))
-    record(folder, "quarter_three_phase.txt", before_tone + [(s, 24, tone(0.5, 4, math.radians(phases[s])))
-                                                             for s in (3, 4, 5)], residual=quarter)
-
-    # a tone segment of exactly 16 + 7 samples after the DC level, with a step residual that halves
-    # every sample, and the same segment one sample short; a level follows so the last sample is read
-    def step(s, n):
-        return (s == 3) * 0.02 * 0.5 ** (n - 10)
-    for name, count in (("step_23.txt", 23), ("step_22.txt", 22)):
-        record(folder, name, before_tone + [(3, count, tone(0.5, 2)), (6, 2, level(VREF))], residual=step)
-
-    # a read missing in the middle of the tone
-    record(folder, "skipped_read.txt", before_tone + [(3, 30, tone(0.5, 2))], gap=[33])
-
     # a ramp, to pair each read with its input samples
     record(folder, "ramp.txt", [(1, 20, lambda t: VREF + 2e4 * t)])
 
-    # an fs/8 run that goes on past the start of a second phase, which only fs/2 and fs/4 read
-    record(folder, "notch_fs8_second_phase.txt", before_tone + [(3, 24, tone(0.5, 2)), (4, 6, tone(0.5, 2, math.pi / 2))],
-           gain=0.98, residual=lambda s, n: (s == 3) * 0.98 * 0.5 * 10 ** (-depth / 20) * math.cos(2 * math.pi * n / 8))
-
-    # fs/2 sampled at its zero crossings: no input amplitude to measure against
-    record(folder, "nyquist_zero_phase.txt", before_tone + [(s, 24, tone(0.5, 8, 0.0)) for s in (3, 4, 5)])
-
-    # both modes in one record: the levels again as segments 3 and 4
-    record(folder, "two_modes.txt", dc + [(3, 10, level(VREF - 1.0)), (4, 10, level(VREF + 1.0))], gain=0.98)
-    text = (folder / "two_modes.txt").read_text().splitlines()
-    cut = next(index for index, line in enumerate(text) if float(line.split()[-1]) == 3)
-    (folder / "two_modes_cut.txt").write_text("\n".join(text[:cut]) + "\n")
-
-    # a power-up and a mode change: valid waits eight samples, reads 9 to 19, drops for twelve
-    # samples (3 us) and reads 32 to 44. A read shows the residual of the sample before it. The input
-    # sits at vref - 0.5 V before the power-up, vref + 0.5 V after it and vref - 0.5 V again from
-    # sample 22. The first event's eight checked reads err by +0.6 and -0.4 mV, the second's by -2.0
-    # and +1.5 mV, and the ninth read of the second is 5 mV off but is not one of the eight.
-    errors = {8: 0.6e-3, 15: -0.4e-3, 31: -2.0e-3, 38: 1.5e-3, 39: 5e-3}
-    events = dict(gap=set(range(1, 9)) | set(range(20, 32)), residual=lambda s, n: errors.get(n, 0.0))
-    stepped = [(1, 1, level(VREF - 0.5)), (1, 21, level(VREF + 0.5)), (1, 23, level(VREF - 0.5))]
-    record(folder, "mode_change.txt", stepped, gain=0.98, **events)
-    record(folder, "mode_change_short.txt", stepped[:2] + [(1, 20, level(VREF - 0.5))], **events)
-    record(folder, "mode_change_flat.txt", [(1, 45, level(VREF + 0.5))], **events)
-    skipped = dict(events, gap=events["gap"] | {36})
-    record(folder, "mode_change_skip.txt", stepped, **skipped)
-
-    # the same events with reads 5 to 8 of the power-up 1.5 mV high, and with the first two fast
-    # reads still holding one sample of the old level (1 V above the new one) in place of a new one
-    late = dict(events, residual=lambda s, n: 1.5e-3 * (12 <= n <= 15))
-    record(folder, "mode_change_late_error.txt", stepped, **late)
-    stale = dict(events, residual=lambda s, n: 1.0 / 8 * (31 <= n <= 32))
-    record(folder, "mode_change_stale_tap.txt", stepped, **stale)
-
-    # the same events with the second step left out, and with the input ramping through the
-    # reads of the second event
-    record(folder, "mode_change_one_step.txt", stepped[:2] + [(1, 23, level(VREF + 0.5))], **events)
-    ramped = stepped[:2] + [(1, 23, lambda t: VREF - 0.5 + 2e3 * (t - 22 * TICKS * TICK))]
-    record(folder, "mode_change_ramp.txt", ramped, **events)
-
-    # a power-up alone: the input steps after sample 2 and reads 11 to 21 follow, the second 0.8 mV low
-    record(folder, "power_up.txt", [(1, 3, level(VREF - 0.5)), (1, 19, level(VREF + 0.5))],
-           gap=set(range(1, 11)), residual=lambda s, n: -0.8e-3 * (n == 11))
-
     # a level at vref with the output 1.5 mV high
     record(folder, "offset.txt", [(1, 12, level(VREF))], residual=lambda s, n: 1.5e-3, gain=0.98)
-
-    # an inverting channel
-    record(folder, "inverted.txt", dc + [(3, 10, level(VREF - 1.0)), (4, 10, level(VREF + 1.0))], gain=-1.0)
-
-    # the tone sits at fs/4 where the bench asks for fs/8
-    record(folder, "swapped_tone.txt", before_tone + [(3, 24, tone(0.5, 4))])
 
     # ripple at fs/8 and 3fs/8 with unequal residuals, in both orders
     def ripple(first, second, small=1.0):
@@ -246,26 +267,6 @@ def write_all(folder):
     for name, small in (("ripple_under_floor.txt", 0.008), ("ripple_over_floor.txt", 0.012)):
         segments, residual = ripple(50.0, 60.0, small)
         record(folder, name, segments, residual)
-
-    # 7fs/8 and 3fs/8 in one record, with residuals 46 and 52 dB under the DC gain of 0.98 in
-    # either order, and each tone in turn 10 % short
-    def harmonics(seventh, third, sizes=(0.5, 0.5)):
-        stimulus = lambda t: tone(sizes[0], 14)(t) + tone(sizes[1], 6, 1.0)(t) - VREF
-        residual = lambda s, n: (s == 3) * 0.98 * 0.5 * (10 ** (-seventh / 20) * math.cos(2 * math.pi * 2 * n / 16)
-                                                         + 10 ** (-third / 20) * math.sin(2 * math.pi * 6 * n / 16 + 0.3))
-        return before_tone + [(3, 24, stimulus)], residual
-    for name, seventh, third, sizes in (("harmonics_low_seventh.txt", 46.0, 52.0, (0.5, 0.5)),
-                                        ("harmonics_low_third.txt", 52.0, 46.0, (0.5, 0.5)),
-                                        ("harmonics_short_seventh.txt", 46.0, 52.0, (0.45, 0.5)),
-                                        ("harmonics_short_third.txt", 46.0, 52.0, (0.5, 0.45))):
-        segments, residual = harmonics(seventh, third, sizes)
-        record(folder, name, segments, residual, gain=0.98)
-
-    # the fs/8 tone with a residual 48 dB down, then the two harmonics 46 and 52 dB down as segment 4
-    segments, residual = harmonics(46.0, 52.0)
-    fs8 = 0.98 * 0.5 * 10 ** (-48.0 / 20)
-    record(folder, "fs8_then_harmonics.txt", before_tone + [(3, 24, tone(0.5, 2)), (4, 24, segments[-1][2])],
-           lambda s, n: (s == 3) * fs8 * math.cos(2 * math.pi * n / 8) + residual(3 * (s == 4), n), gain=0.98)
 
     # sampling edges: E's write 0.3 ns late on its nmos gates and the x(n-2) cap of slot 1 0.5 ns
     # early on its nmos gate, so 0.8 ns; then the worst pair on the pmos gates; then a write edge missing
@@ -293,10 +294,8 @@ def write_all(folder):
     sampling_edges(folder, "instants_first_late.txt", {0: 6e-12, 9: -3e-12}, late_rise)
     sampling_edges(folder, "instants_one_edge.txt", {}, samples=1)
 
-    # a record of one mode only, and records of both modes cut in the middle of a line, with a
-    # garbled row and with a NaN
-    record(folder, "two_levels.txt", dc, gain=0.98)
-    text = (folder / "two_modes.txt").read_text()
+    # the ripple record cut in the middle of a line, with a garbled row and with a NaN
+    text = (folder / "ripple_gain.txt").read_text()
     lines = text.splitlines()
     (folder / "truncated.txt").write_text("\n".join(lines[:300] + [lines[300][: len(lines[300]) // 2]]))
     garbled = list(lines)

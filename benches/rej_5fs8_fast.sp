@@ -1,14 +1,15 @@
-* whisper-tap channel: rejection of a 1.0 Vpp tone at fs/8, fast mode
+* whisper-tap channel: rejection of a 1.0 Vpp tone at 5fs/8, two tone phases, fast mode
 .model wt_phasegen_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/wt_phasegen.vvp"]
 .include benches/wt_phasegen_cosim.sp
-.param fast=1 tone_cycles=2
+.param fast=1
 .include benches/channel.inc
-.include benches/rejection.inc
+.param tone_a=15 tone_b=0 phases=2 reads=24 tone_c=0 tone_d=0
+.include benches/tone_record.inc
 
 .control
 set xtrtol=5
 save v(stimulus) v(vref) v(vout) v(valid) v(xdut.d_c0_e) v(segment)
-tran 10n 14.8u
+tran 10n 25.3u
 wrdata waves.txt v(stimulus) v(vref) v(vout) v(valid) v(xdut.d_c0_e) v(segment)
 rusage time tranpoints traniter
 .endc

@@ -1,14 +1,15 @@
-* whisper-tap channel: rejection of a 1.0 Vpp tone at fs/8, slow mode
+* whisper-tap channel: rejection of 1.0 Vpp tones at fs/8 and fs/4 together, three tone phases, slow mode
 .model wt_phasegen_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/wt_phasegen.vvp"]
 .include benches/wt_phasegen_cosim.sp
-.param fast=0 tone_cycles=2
+.param fast=0
 .include benches/channel.inc
-.include benches/rejection.inc
+.param tone_a=3 tone_b=6 phases=3 reads=24 tone_c=0 tone_d=0
+.include benches/tone_record.inc
 
 .control
 set xtrtol=5
 save v(stimulus) v(vref) v(vout) v(valid) v(xdut.d_c0_e) v(segment)
-tran 10n 45.5u
+tran 10n 115.6u
 wrdata waves.txt v(stimulus) v(vref) v(vout) v(valid) v(xdut.d_c0_e) v(segment)
 rusage time tranpoints traniter
 .endc

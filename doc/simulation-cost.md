@@ -115,9 +115,42 @@ The aim was a fast and a slow microsecond at half of what they cost on commit 5e
 
 Both miss the target of 0.5 after three recorded tries on the shifter (the one-stage shifter, the line-fed force device and the kept line-driven pull-down) and two on the clock (marks on both edges, kept, and on rising edges alone, dropped). A looser truncation limit on the tree with both (xtrtol 7, function table above) took 0.91 of the CPU time and lost 14.4 dB of ripple rejection, so the solver settings stay. What limits a fast microsecond is the six line-switching instants of each sample, each about 40 timepoints of four to five iterations while the shifter latches flip and the gates share charge. The clock marks do not touch them, and the shifter keeps two output stages, because a single stage skews the two halves of a transmission gate by 0.2 to 0.9 ns (failure note on the one-stage shifter) and that skew offset the channel before. A slow microsecond has four times fewer switching instants, so the clock marks take more off it, and what is left there is the quiet tick of 10 timepoints and the same switching instants.
 
-## What runs in CI
+## Tone records and the run table
 
-`signoff run` runs rej_fast at three corners, rej_fs8_fast at tt and at its eight mismatch samples (the nominal tt run serves the stretch row), the function bench, pm, noise and bias at three corners, then the project's benches mode_change, powerup_slow and summer_charge at three corners, and last the two planted faults, which rerun summer_charge and bias at every corner. The other channel benches stay in benches/long_runs.toml, run with `make long BENCH=NAME CORNER=CORNER`, and their rows stand in signoff/pending with their best figures.
+Each rejection figure now comes from a tone record (benches/tone_record.inc): a DC level through the valid wait, then the tones at 0, 90 and 180 degrees in segments of 32 samples, each read 24 times after seven samples of settling. A record carries one odd and one even multiple of fs/8, and rej_fs2_fast carries two such records one after the other (fs/2 with 7fs/8, then 3fs/8 with 3fs/4), so that it powers up and waits once for both. The mismatch row reads the tap-weight bench, a block run, and the nine rej_fs8_fast channel runs are gone.
+
+We measured every record at tt in one batch with the function bench as the reference, on the tree before it was committed. Eleven runs started at once, four slow-corner runs and a helper's tap-weight runs joined them, so the machine carried 12 to 17 runs on 8 cores. CPU s is the user time of `signoff sim` (ngspice and the post) from `/usr/bin/time`. ngspice's own `rusage` figure, which the benches print as cpu_s, is the analysis's elapsed time, and under that load it read 1.7 to 2.5 times the CPU time.
+
+| run at tt | simulated | method | CPU s | ratio to function | figures |
+| --- | --- | --- | --- | --- | --- |
+| function (reference) | 12.5 us fast | gear | 601.7 | 1.00 | 64.312 dB, DC gain -0.0099 dB |
+| function, tight | 12.5 us fast | gear, reltol 1e-4, xtrtol 1, step at most 1 ns | 2,161.4 | 3.59 | 63.905 dB, -0.0174 dB |
+| function | 12.5 us fast | trapezoidal | 432.7 | 0.72 | 62.537 dB, -0.0043 dB |
+| rej_fast, fs/8 with fs/4 | 33.3 us fast | gear | 1,720.0 | 2.86 | 61.438 and 55.384 dB |
+| rej_fast | 33.3 us fast | trapezoidal | 1,354.9 | 2.25 | 61.389 and 55.923 dB |
+| fs/2 with 7fs/8, one record | 33.3 us fast | gear | 1,739.3 | 2.89 | 58.947 and 59.245 dB |
+| 3fs/8 with 3fs/4 and the skew, one record | 33.3 us fast | gear | 1,712.0 | 2.85 | 71.802 and 56.057 dB, 0.027 ns |
+| rej_5fs8_fast | 25.3 us fast | gear | 1,279.3 | 2.13 | 75.359 dB |
+| thd at 3.0 V | 25 us fast | gear | 1,352.5 | 2.25 | -59.264 dBc |
+| dc_gain, first form (change stepping to vref - 1 V) | 46 us slow, 12.3 us fast | gear | 1,569.4 | 2.61 | see below |
+| rej_slow, fs/8 with fs/4 | 115.6 us slow | gear | 2,390.2 | 3.97 | 72.362 and 64.424 dB |
+| rej_fs2_slow | 79.6 us slow | gear | 1,641.8 | 2.73 | 65.109 dB |
+MERGED_ROW
+DC_GAIN_ROW
+
+### Levers
+
+- Integration method. Against the tight reference of the function bench, gear reads 0.41 dB high and the trapezoidal method 1.37 dB low. We allow 3 dB on a rejection figure whose margin to its limit is 15 dB or more, and 0.05 dB on a DC gain whose limit is 0.2 dB. On rej_fast the trapezoidal method moved the figures by 0.05 and 0.54 dB for 0.79 of the CPU, so the fast tone records run under it. thd stays on gear because its figure lies within 1 dB of its limit, and so do dc_gain, whose events are held to 1 mV, and the function bench, which is cheap. The slow records were not run under the trapezoidal method.
+- Reads once settled. The first tone segment starts right after the two DC reads that close the valid wait. Starting it inside the wait moves the DC level after the record, which costs the same ten samples, so we kept the order. Taking the fixed pattern from a DC segment in place of the third phase was not tried.
+- Breakpoints on rising clock edges alone need a phase generator with a load-enabled output bank. That was not built, since the review puts the saving at 5% of the iterations in fast mode.
+
+### Run table
+
+RUN_TABLE
+
+## What ran in CI before the tone records
+
+`signoff run` ran rej_fast at three corners, rej_fs8_fast at tt and at its eight mismatch samples (the nominal tt run serves the stretch row), the function bench, pm, noise and bias at three corners, then the project's benches mode_change, powerup_slow and summer_charge at three corners, and last the two planted faults, which rerun summer_charge and bias at every corner. The other channel benches stay in benches/long_runs.toml, run with `make long BENCH=NAME CORNER=CORNER`, and their rows stand in signoff/pending with their best figures.
 
 signoff starts the runs in the order of the rows, the lock's first, so the project's benches get a worker only after about 35 minutes. What sets CI's time is therefore the CPU of all runs together and the length of the project's runs. Three changes cut both.
 
