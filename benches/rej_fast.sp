@@ -5,9 +5,6 @@
 .include benches/channel.inc
 .param tone_a=3 tone_b=6 phases=3 reads=24 tone_c=0 tone_d=0
 .include benches/tone_record.inc
-* The trapezoidal method takes 0.79 of gear's CPU on this record and moves its figures by 0.05 to
-* 0.54 dB, against margins of 15 dB and more (doc/simulation-cost.md).
-.options method=trap
 
 .control
 set xtrtol=5

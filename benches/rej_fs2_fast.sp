@@ -5,10 +5,6 @@
 .include benches/channel.inc
 .param tone_a=12 tone_b=21 phases=3 reads=24 tone_c=9 tone_d=18
 .include benches/tone_record.inc
-* The trapezoidal method took 0.79 of gear's CPU on rej_fast's record, which has this one's form,
-* and moved its figures by 0.05 to 0.54 dB, against margins of 15 dB and more
-* (doc/simulation-cost.md).
-.options method=trap
 
 .control
 set xtrtol=5

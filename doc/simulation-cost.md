@@ -135,18 +135,38 @@ We measured every record at tt in one batch with the function bench as the refer
 | dc_gain, first form (change stepping to vref - 1 V) | 46 us slow, 12.3 us fast | gear | 1,569.4 | 2.61 | see below |
 | rej_slow, fs/8 with fs/4 | 115.6 us slow | gear | 2,390.2 | 3.97 | 72.362 and 64.424 dB |
 | rej_fs2_slow | 79.6 us slow | gear | 1,641.8 | 2.73 | 65.109 dB |
-MERGED_ROW
-DC_GAIN_ROW
+| rej_fs2_fast, both records and the skew (separate batch, two to five runs at once) | 57.3 us fast | trapezoidal | 1,987.4 | | 59.082, 59.612, 69.731 and 55.563 dB, 0.037 ns |
+| dc_gain, second form (change stepping to vref - 0.5 V; separate batch) | 46 us slow, 12.3 us fast | gear | 1,486.9 | | see below |
 
 ### Levers
 
-- Integration method. Against the tight reference of the function bench, gear reads 0.41 dB high and the trapezoidal method 1.37 dB low. We allow 3 dB on a rejection figure whose margin to its limit is 15 dB or more, and 0.05 dB on a DC gain whose limit is 0.2 dB. On rej_fast the trapezoidal method moved the figures by 0.05 and 0.54 dB for 0.79 of the CPU, so the fast tone records run under it. thd stays on gear because its figure lies within 1 dB of its limit, and so do dc_gain, whose events are held to 1 mV, and the function bench, which is cheap. The slow records were not run under the trapezoidal method.
+- Integration method. Against the tight reference of the function bench, gear reads 0.41 dB high and the trapezoidal method 1.37 dB low. We allow 3 dB on a rejection figure whose margin to its limit is 15 dB or more, and 0.05 dB on a DC gain whose limit is 0.2 dB. On rej_fast at tt the trapezoidal method moved the figures by 0.05 and 0.54 dB for 0.79 of the CPU, and the fast tone records first ran under it. In the first CI of those records it stopped rej_fast at ss_cold with a timestep too small 1.1 us into the tone (doc/failures/ss-cold-vref-network.md), so every channel bench stays on gear. The slow records were not run under the trapezoidal method.
 - Reads once settled. The first tone segment starts right after the two DC reads that close the valid wait. Starting it inside the wait moves the DC level after the record, which costs the same ten samples, so we kept the order. Taking the fixed pattern from a DC segment in place of the third phase was not tried.
 - Breakpoints on rising clock edges alone need a phase generator with a load-enabled output bank. That was not built, since the review puts the saving at 5% of the iterations in fast mode.
 
 ### Run table
 
-RUN_TABLE
+The table counts each run of `signoff run` in units of the function bench at tt (F), from the batch above; the two runs of a separate batch are scaled by their CPU time against the function bench's 601.7 s. A run of pm, noise, bias or summer_charge is taken from CI of e19347c against that CI's function bench.
+
+| bench | simulated | method | F a run | runs in CI | F in CI |
+| --- | --- | --- | --- | --- | --- |
+| dc_gain | 46 us slow, 12.3 us fast | gear | 2.5 | 3 | 7.4 |
+| thd | 25 us fast | gear | 2.25 | 3 | 6.7 |
+| rej_fast | 33.3 us fast | gear | 2.86 | 3 | 8.6 |
+| rej_fs2_fast, two records | 57.3 us fast | gear | about 4.2, from its trapezoidal run and rej_fast's ratio | 3 | 12.6 |
+| tap_weights | block run of 53 samples at 250 ns | gear | 0.4 | 8 mismatch samples at tt | 3.2 |
+| function | 12.5 us fast | gear | 1.0 | 3 | 3.0 |
+| idd, channel part | 12.1 us fast, 28.6 us slow | gear | about 1.9, not run in this batch | 1 | 1.9 |
+| pm, noise, bias, summer_charge | AC, noise, 40 us and 0.96 us | | 0.2 together | 3 | 0.6 |
+| in CI | | | | | 44.0 |
+| rej_slow | 115.6 us slow | gear | 3.97 | 3 | 11.9 |
+| rej_fs2_slow | 79.6 us slow | gear | 2.73 | 3 | 8.2 |
+| rej_5fs8_fast | 25.3 us fast | gear | 2.13 | 1 | 2.1 |
+| left out | | | | | 22.2 |
+
+With everything in CI the runs come to about 66 F. The function bench took 865 to 974 s a run in the CIs of the last tree on the machine that made them, and 602 to 640 s here, so 66 F is 83 to 134 minutes on eight perfectly packed cores before the faults, building and the tests, and signoff starts the project's rows only after the lock's. That does not fit 100 minutes on the slower machine, so the rows leave CI in the order that the plan gives: the 5fs/8 record first, then the slow power-up folded into the dc_gain run (done), then the slow-mode tone records, whose rows stand 21 to 33 dB above their limits at every corner. They run with `make long` and stand in signoff/pending with their figures. Joining the 3fs/8 record to rej_fs2_fast's run, which a locked row reads and which therefore starts among the first, cut the list schedule of the runs in CI from 6.8 F to 5.4 F under the trapezoidal method, and it is 6.7 F under gear.
+
+CI_LINE
 
 ## What ran in CI before the tone records
 
