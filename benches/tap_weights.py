@@ -145,7 +145,7 @@ class Lines:
                 if time == 0:
                     continue
                 points += [(time, low if closing else high), (time + EDGE_PS, high if closing else low)]
-        return " ".join(f"{time / 1000:g}n {value}" for time, value in points)
+        return " ".join(f"{time}p {value}" for time, value in points)
 
 
 def summer_ports():
@@ -240,8 +240,8 @@ class Bench:
         for sample, sign in enumerate(self.levels):
             step = self.b(sample - 1)
             if sign != before:
-                points += [f"{step / 1000:g}n {{vdd/2{before * LEVEL:+g}}}",
-                           f"{(step + EDGE_PS) / 1000:g}n {{vdd/2{sign * LEVEL:+g}}}"]
+                points += [f"{step}p {{vdd/2{before * LEVEL:+g}}}",
+                           f"{step + EDGE_PS}p {{vdd/2{sign * LEVEL:+g}}}"]
             before = sign
         return " ".join(points)
 
@@ -302,7 +302,7 @@ class Bench:
             "set wr_vecnames",
             "option numdgt=12",
             "save " + " ".join(RECORDED.values()),
-            f"tran 1n {self.stop() / 1000:g}n 0 {MAX_STEP_NS}n",
+            f"tran 1n {self.stop()}p 0 {MAX_STEP_NS}n",
             "rusage time tranpoints traniter",
             "wrdata tap_weights.txt " + " ".join(RECORDED.values()),
             ".endc",
