@@ -140,7 +140,7 @@ We measured every record at tt in one batch with the function bench as the refer
 
 ### Levers
 
-- Integration method. Against the tight reference of the function bench, gear reads 0.41 dB high and the trapezoidal method 1.37 dB low. We allow 3 dB on a rejection figure whose margin to its limit is 15 dB or more, and 0.05 dB on a DC gain whose limit is 0.2 dB. On rej_fast at tt the trapezoidal method moved the figures by 0.05 and 0.54 dB for 0.79 of the CPU, and the fast tone records first ran under it. In the first CI of those records it stopped rej_fast at ss_cold with a timestep too small 1.1 us into the tone (doc/failures/ss-cold-vref-network.md), so every channel bench stays on gear. The slow records were not run under the trapezoidal method.
+- Integration method. Against the tight reference of the function bench, gear reads 0.41 dB high and the trapezoidal method 1.37 dB low. We allow 3 dB on a rejection figure whose margin to its limit is 15 dB or more, and 0.05 dB on a DC gain whose limit is 0.2 dB. On rej_fast at tt the trapezoidal method moved the figures by 0.05 and 0.54 dB for 0.79 of the CPU, and the fast tone records first ran under it. In the first CI of those records it stopped rej_fast at ss_cold with a timestep too small 1.1 us into the tone, and gear stopped it there too in the next CI (doc/failures/ss-cold-vref-network.md). Every channel bench stays on gear, which lies nearer the tight reference, until that stop is traced and the trapezoidal method can be run at every corner. The slow records were not run under the trapezoidal method.
 - Reads once settled. The first tone segment starts right after the two DC reads that close the valid wait. Starting it inside the wait moves the DC level after the record, which costs the same ten samples, so we kept the order. Taking the fixed pattern from a DC segment in place of the third phase was not tried.
 - Breakpoints on rising clock edges alone need a phase generator with a load-enabled output bank. That was not built, since the review puts the saving at 5% of the iterations in fast mode.
 
@@ -166,7 +166,7 @@ The table counts each run of `signoff run` in units of the function bench at tt 
 
 With everything in CI the runs come to about 66 F. The function bench took 865 to 974 s a run in the CIs of the last tree on the machine that made them, and 602 to 640 s here, so 66 F is 83 to 134 minutes on eight perfectly packed cores before the faults, building and the tests, and signoff starts the project's rows only after the lock's. That does not fit 100 minutes on the slower machine, so the rows leave CI in the order that the plan gives: the 5fs/8 record first, then the slow power-up folded into the dc_gain run (done), then the slow-mode tone records, whose rows stand 21 to 33 dB above their limits at every corner. They run with `make long` and stand in signoff/pending with their figures. Joining the 3fs/8 record to rej_fs2_fast's run, which a locked row reads and which therefore starts among the first, cut the list schedule of the runs in CI from 6.8 F to 5.4 F under the trapezoidal method, and it is 6.7 F under gear.
 
-CI_LINE
+CI on a clean clone of commit e048abb took 74.3 minutes on this machine, with every channel bench under gear. Three runs stopped early at ss_cold (doc/failures/ss-cold-vref-network.md), which shortened it by about 1.5 F of work, and the two rej_fs2_fast runs at tt and ff_hot, about 52 minutes each, started 13 to 25 minutes in and set the end.
 
 ## What ran in CI before the tone records
 
