@@ -86,8 +86,9 @@ First review
      - vref takes 16 Cu of signal-dependent charge a sample; through a 20 kohm divider with
        10 pF the residue at fs/8 fails rej_fs8_fast and function.
      - medium
-     - The port table bounds vref's source impedance to 150 ohm from DC to fs; every channel
-       bench feeds vref through 100 ohm with 2 nF at the pin.
+     - vref is driven through 100 ohm with 2 nF at the pin, the network of every channel bench
+       and the one that the README's figures hold for. A resistive source within 150 ohm but
+       without the pin capacitor fails early in the valid window.
      - Every channel bench; the function bench with 10 kohm and 10 pF (outside CI, doc/review-runs.md)
        gives 18.08 dB against 63.29 dB.
    * - 9

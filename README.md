@@ -20,7 +20,7 @@ whisper-tap is a switched-capacitor FIR ripple filter for the voltage-sense path
      wt_bias (beta multiplier, full or quarter bias)   wt_pgood (vddd present)
 ```
 
-The even element E stores x(n) and gives back x(n-3); the odd element O stores E's output and gives back x(n-7). The summer adds x(n) to x(n-7) through rotating coefficient caps with bottom-plate sampling, so y(n) is the mean of the last eight samples, and holds each result on one of two feedback caps while the other is reset. `valid` marks the window in which the ADC may sample vout.
+The even element E stores x(n) and gives back x(n-3); the odd element O stores E's output and gives back x(n-7). The summer adds x(n) to x(n-7) through rotating coefficient caps with bottom-plate sampling, so y(n) is the mean of the last eight samples, and holds each result on one of two feedback caps while the other is reset. `valid` marks the window in which the ADC may sample vout. The figures below hold with vref driven through 100 ohm with 2 nF at the pin and with at most 2 pF on vout, the network and load of every channel bench. Two cases outside them fail, measured on transistors with the whole channel on commit a1d3cb0 and not by any bench of the project: a resistive vref source without the pin capacitor fails the rejection rows early in the valid window, and with 10 pF on vout the summer's phase margin fails the specification's 55 degrees at ff_hot.
 
 ## Results
 
@@ -61,7 +61,7 @@ Each rejection figure is the worst over the tone's phase and the rotation frame.
 
 The two valid rows hold each of the first eight valid reads after their event to the mean of the level's last three reads, in one dc_gain run: a slow power-up with rst_n released at the end of a 10 us ramp, two slow levels, a change to fast mode and two fast levels. The input steps by 1 V before each event's reads and stays flat through them, so a sample left from before the step would show. At the change it steps from vref + 0.5 V to vref - 0.5 V. Steps at the change to vref + 0.5 V or to vref - 1 V stop the transient at ss_cold with a timestep too small (doc/failures/mode-change-high-input.md), and at ss_cold thd stops the same way in the valid wait, and rej_fast and rej_fs2_fast in their first records (doc/failures/ss-cold-vref-network.md). These rows stand open at ss_cold in signoff/pending, among them fs/8, 7fs/8, 3fs/8 and the skew, which the earlier single-phase records met there. The mismatch row judges the static tap weights, measured at each sample's mismatch on the transistor blocks and turned into the worst rejection by the rotation model (measure/rotation.py). The channel's dynamic errors, sampling skew and settling among them, are judged by the tone records at every corner.
 
-The noise bench integrated to ten times each bandwidth before this tree and gave 155/132/189 uVrms; doc/failures/noise-above-ten-bandwidths.md has the change. doc/review-runs.md has the design review's recorded runs: the vref bound (18.08 dB with vref through 10 kohm and 10 pF) and supply sequencing, where the pin currents miss the 1 uA check.
+The noise bench integrated to ten times each bandwidth before this tree and gave 155/132/189 uVrms; doc/failures/noise-above-ten-bandwidths.md has the change. doc/review-runs.md has the design review's recorded runs: the vref network (18.08 dB with vref through 10 kohm and 10 pF) and supply sequencing, where the pin currents miss the 1 uA check.
 
 The channel powers up in its reset state. Until wt_pgood sees vddd above about 0.9 V, every level shifter holds its line where reset puts it: the element feedback switches, the summer's reset switch, the CC early switches and the Cf reset switches closed, and every other switch open. Each amplifier is then a follower of vref, no amplifier runs open-loop, and no switch joins two driven nodes. With rst_n still low, no line moves when pgood rises.
 

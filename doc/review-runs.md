@@ -2,7 +2,7 @@
 
 These runs answer cases of the design review that no row of the specification reads. Each was made at tt on the schematic with `make long BENCH=NAME CORNER=tt` (benches/long_runs.toml) on the tree that added this note. The CPU times were taken with up to twelve simulations sharing eight cores.
 
-## Bound on vref's source impedance (finding 8)
+## vref network (finding 8)
 
 The function bench was run once with vref fed through 10 kohm and 10 pF in place of 100 ohm and 2 nF (bench `vref_weak`).
 
@@ -11,7 +11,7 @@ The function bench was run once with vref fed through 10 kohm and 10 pF in place
 | 100 ohm, 2 nF (CI on commit d9f6728, function bench) | 63.29 dB | -0.008 dB | 1,172 |
 | 10 kohm, 10 pF | 18.08 dB | +0.677 dB | 1,099 |
 
-The signal-dependent charge that the caps draw from vref every sample stays on the weak network, so the residue at fs/8 leaves 18 dB where the bounded source gives 63 dB. An earlier run of the same network on the fs/8 rejection bench gave 17.05 dB. The port table's bound of 150 ohm from DC to fs stands.
+The signal-dependent charge that the caps draw from vref every sample stays on the weak network, so the residue at fs/8 leaves 18 dB where 100 ohm with 2 nF gives 63 dB. An earlier run of the same network on the fs/8 rejection bench gave 17.05 dB. The figures hold for vref driven through 100 ohm with 2 nF at the pin, the network of every channel bench. A resistive source within 150 ohm but without the pin capacitor fails early in the valid window; this note has no run of that case.
 
 ## Supply sequencing (finding 9)
 
