@@ -90,7 +90,8 @@ First review
        and the one that the README's figures hold for. A resistive source within 150 ohm but
        without the pin capacitor fails early in the valid window.
      - Every channel bench; the function bench with 10 kohm and 10 pF (outside CI, doc/review-runs.md)
-       gives 18.08 dB against 63.29 dB.
+       gives 18.08 dB against 63.29 dB. The resistive source without the pin capacitor has no
+       bench of the project (README).
    * - 9
      - vdd up with vddd absent: every cross-coupled shifter settles by mismatch and random
        switches join vin, vref and vout.
